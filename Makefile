@@ -3,9 +3,19 @@ LEAVES := ota cmfb icmfb bias switches
 CONFIG := signoff/stelric.toml
 PYTHON ?= python3
 
-.PHONY: all schematics netlist main test signoff clean
+.PHONY: all setup schematics netlist main test signoff clean
 
 all: netlist rtl
+
+# packages from the distribution and from the python index, once per build folder
+setup: build/setup.done
+
+build/setup.done: requirements.txt
+	@mkdir -p build
+	apt-get update -qq
+	apt-get install -y -qq --no-install-recommends make tcl patch >/dev/null
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # schematics are typed out from the block descriptions
 schematics: $(foreach leaf,$(LEAVES),analog/$(leaf).sch)
@@ -24,13 +34,13 @@ build/xschem/%.spice: analog/%.sch
 
 -include rtl/rules.mk sizing/rules.mk
 
-main: all
+main: setup all
 	signoff sim $(CONFIG) conversion --corner tt
 
-test: all
+test: setup all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: setup all
 	signoff run $(CONFIG)
 
 clean:

@@ -1,0 +1,47 @@
+port inout VDD
+port inout VSS
+port in TAIL
+port out ICM
+port in VBN
+port in VBP
+port in VCN
+port in VCP
+port in P1E
+port in P1EB
+port in P2
+port in P2B
+port in HOLD
+port in HOLDB
+
+# tail sample and autozero
+device CS cap_mim_m3_1 {c0 INV c1 TAIL} {W 22.2 L 22.2 MF 1} {tail sample, 1 pF against leakage drift}
+device MZN nfet_01v8_lvt {D INV G P1E S ICM B VSS} {W 0.84 L 0.15 nf 1} {autozero}
+device MZP pfet_01v8_lvt {D INV G P1EB S ICM B VDD} {W 0.84 L 0.35 nf 1} {autozero}
+device MDN nfet_01v8_lvt {D INV G P1EB S INV B VSS} {W 0.42 L 0.15 nf 1} {half-size dummy of mzn}
+device MDP pfet_01v8_lvt {D INV G P1E S INV B VDD} {W 0.42 L 0.35 nf 1} {half-size dummy of mzp}
+
+# two-stage amplifier
+device MT pfet_01v8_lvt {D SRC G VBP S VDD B VDD} {W 8 L 1 nf 1} {first stage, 1 unit}
+device MA pfet_01v8_lvt {D MIRC G INV S SRC B VDD} {W 16 L 1 nf 2} {pair, weak inversion for headroom}
+device MB pfet_01v8_lvt {D STGC G VCP S SRC B VDD} {W 16 L 1 nf 2} {pair, vcp is the reference}
+device M3 nfet_01v8_lvt {D MIR G MIRC S VSS B VSS} {W 4 L 2 nf 1} {mirror load}
+device MC3 nfet_01v8_lvt {D MIRC G VCN S MIR B VSS} {W 4 L 0.5 nf 1} {mirror cascode, unit}
+device M4 nfet_01v8_lvt {D MID G MIRC S VSS B VSS} {W 4 L 2 nf 1} {mirror load}
+device MC4 nfet_01v8_lvt {D STGC G VCN S MID B VSS} {W 4 L 0.5 nf 1} {mirror cascode, unit}
+device M5 nfet_01v8_lvt {D ICM G STGC S VSS B VSS} {W 24 L 2 nf 6} {second stage, 6 times m4}
+device M6 pfet_01v8_lvt {D TOP G VBP S VDD B VDD} {W 24 L 1 nf 3} {second stage, 3 units}
+device MC6 pfet_01v8_lvt {D ICM G VCP S TOP B VDD} {W 24 L 0.5 nf 3} {load cascode, 3 units}
+# compensation, slower in autozero
+device CC cap_mim_m3_1 {c0 STGC c1 ICM} {W 14 L 14 MF 1} {miller, about 0.4 pF}
+device CA cap_mim_m3_1 {c0 STGC c1 SLOW} {W 36 L 36 MF 1} {extra miller in autozero, 2.6 pF}
+device MSN nfet_01v8_lvt {D SLOW G P1E S ICM B VSS} {W 0.42 L 0.15 nf 1} {extra miller in autozero}
+device MSP pfet_01v8_lvt {D SLOW G P1EB S ICM B VDD} {W 0.84 L 0.35 nf 1} {extra miller in autozero}
+
+wire INV 3f
+wire SRC 3f
+wire MIR 3f
+wire STGC 5f
+wire MIRC 3f
+wire MID 2f
+wire TOP 3f
+wire SLOW 5f

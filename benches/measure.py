@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""Figures of the stelric benches, from the waveforms that their decks write with wrdata."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no values")
+    names = [name.lower() for name in lines[0]]
+    if len(set(names)) != len(names) or names[0] not in ("time", "frequency"):
+        raise MeasureError(f"{path} has no header of distinct names starting with its scale")
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not numbers") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path} has rows of another width than its header")
+    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) < 0):
+        raise MeasureError(f"{path} holds a value that is not finite, or time runs backwards")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"the waveform has no column {name}")
+    return data[name]
+
+
+def at(data, name, time):
+    scale = column(data, "time")
+    if not scale[0] <= time <= scale[-1]:
+        raise MeasureError(f"{name} is asked for at {time:g} s, outside the run")
+    return float(np.interp(time, scale, column(data, name)))
+
+
+def crossings(data, name, level, direction):
+    """Times where a column crosses a level, rising (+1) or falling (-1), linearly interpolated."""
+    scale, wave = data["time"], column(data, name) - level
+    found = []
+    for index in np.nonzero((wave[:-1] * direction < 0) & (wave[1:] * direction >= 0))[0]:
+        share = wave[index] / (wave[index] - wave[index + 1])
+        found.append(float(scale[index] + share * (scale[index + 1] - scale[index])))
+    return found
+
+
+def mean(data, name, start, stop):
+    """Average of a column over a window, by the trapezoid rule on the simulator's own points."""
+    scale = data["time"]
+    if not scale[0] <= start < stop <= scale[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s of {name} lies outside the run")
+    inside = (scale > start) & (scale < stop)
+    times = np.concatenate(([start], scale[inside], [stop]))
+    values = np.interp(times, scale, column(data, name))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start))
+
+
+def samples(data):
+    """(time, differential output, valid flag) at each falling edge of ph2, where the host samples.
+    Logic levels are judged against half the supply at that moment, which may still be ramping."""
+    taken = []
+    final_half = at(data, "v(vdd)", data["time"][-1]) / 2
+    for edge in crossings(data, "v(ph2)", final_half, -1):
+        half = at(data, "v(vdd)", edge) / 2
+        taken.append((edge, at(data, "v(outp)", edge) - at(data, "v(outn)", edge),
+                      at(data, "v(valid)", edge) > half))
+    return taken
+
+
+def replica_capacitance(data):
+    """The replica's capacitance from the charge that its ramp drew, over the middle half of the run."""
+    scale = data["time"]
+    start, stop = scale[0] + (scale[-1] - scale[0]) / 4, scale[-1] - (scale[-1] - scale[0]) / 4
+    swing = at(data, "v(rep)", stop) - at(data, "v(rep)", start)
+    if swing <= 0:
+        raise MeasureError("the replica's ramp does not rise")
+    return -mean(data, "i(vrep)", start, stop) * (stop - start) / swing
+
+
+def conversion(data, dc, vex, period):
+    """Conversion error, settling error, summing-node common-mode shift and active power."""
+    taken = samples(data)
+    valid = [sample for sample in taken[:-1] if sample[2]]
+    if len(valid) < 3:
+        raise MeasureError(f"only {len(valid)} valid samples come before the long ph2, and the third is measured")
+    time, vdiff, _ = valid[2]
+    cf = replica_capacitance(data)
+    half = at(data, "v(vdd)", time) / 2
+    ph1e_fall = [edge for edge in crossings(data, "v(ph1e)", half, -1) if time - period < edge < time]
+    if len(ph1e_fall) != 1:
+        raise MeasureError("no single ph1e falling edge in the measured period")
+    common = [(at(data, "v(xfe.inp)", moment) + at(data, "v(xfe.inn)", moment)) / 2 for moment in (ph1e_fall[0] - 10e-9, time)]
+    rises = crossings(data, "v(ph2)", half, 1)
+    width = time - max([rise for rise in rises if rise < time], default=-math.inf)
+    edge_time = rises[-1] + width
+    if not width < period or edge_time >= taken[-1][0]:
+        raise MeasureError("the last ph2 is no longer than the measured one")
+    early = at(data, "v(outp)", edge_time) - at(data, "v(outn)", edge_time)
+    power = sum(-mean(data, f"i({source})", time - period, time) * at(data, f"v({node})", time)
+                for source, node in (("vvdd", "vdd"), ("vvex", "vexs"), ("vvcm", "vcms")))
+    return {
+        "gain_error_pct": (vdiff / (2 * dc * vex / cf) - 1) * 100,
+        "settle_error_pct": abs(early / taken[-1][1] - 1) * 100,
+        "xcm_shift_mv": (common[1] - common[0]) * 1000,
+        "active_mw": power * 1000,
+        "cf_ff": cf * 1e15,
+    }
+
+
+def offset(data, vex):
+    valid = [sample for sample in samples(data) if sample[2]]
+    if len(valid) < 3:
+        raise MeasureError(f"only {len(valid)} valid samples, and the third is measured")
+    return {"offset_ff": valid[2][1] * replica_capacitance(data) / (2 * vex) * 1e15}
+
+
+def noise(data, vex, summing_capacitance):
+    """Input-referred noise per sample from the integrated .noise results of each phase: the charge-transfer
+    noise at the output, the noise frozen on the summing nodes when S1 opens, which reaches the output
+    multiplied by the summing node's capacitance over Cf, and the kT/C noise frozen on the feedback plates."""
+    parts = {name: column(data, name)[0] for name in ("transfer_v2", "summing_v2", "plate_v2", "cf")}
+    if min(parts.values()) <= 0:
+        raise MeasureError("a noise power or the feedback capacitance is not positive")
+    gain = (summing_capacitance + parts["cf"]) / parts["cf"]
+    total = math.sqrt(parts["transfer_v2"] + parts["summing_v2"] * gain**2 + parts["plate_v2"])
+    return {"noise_ff": total * parts["cf"] / (2 * vex) * 1e15, "transfer_mv": math.sqrt(parts["transfer_v2"]) * 1e3,
+            "frozen_mv": math.sqrt(parts["summing_v2"]) * gain * 1e3, "plate_mv": math.sqrt(parts["plate_v2"]) * 1e3}
+
+
+UNIT_CURRENT = 5e-6
+
+
+def startup(data, band=0.01, tail=2e-6):
+    """Time from pd falling until the reference copy stays within the band of its final value, the mean of the
+    run's last microseconds, and until bias ready last rises. A reference that never reaches half the unit
+    current has not started, and its time is then the whole run after pd fell."""
+    scale = column(data, "time")
+    falls = crossings(data, "v(pd)", at(data, "v(vdd)", scale[-1]) / 2, -1)
+    if len(falls) != 1:
+        raise MeasureError(f"pd falls {len(falls)} times, not once")
+    current = -column(data, "i(vcopy)") if mean(data, "i(vcopy)", scale[-1] - tail, scale[-1]) < 0 else column(data, "i(vcopy)")
+    final = float(np.mean(current[scale >= scale[-1] - tail]))
+    if final < UNIT_CURRENT / 2:
+        return {"ref_start_us": (scale[-1] - falls[0]) * 1e6, "started": 0.0}
+    outside = np.nonzero((np.abs(current / final - 1) > band) & (scale > falls[0]))[0]
+    settled = scale[outside[-1] + 1] if len(outside) else falls[0]
+    figures = {"ref_start_us": (settled - falls[0]) * 1e6, "started": 1.0}
+    ready = [time for time in crossings(data, "v(brdy)", at(data, "v(vdd)", scale[-1]) / 2, 1) if time > falls[0]]
+    if ready:
+        figures["brdy_us"] = (ready[-1] - falls[0]) * 1e6
+    return figures
+
+
+def ramp(data, after=50e-6):
+    """Supply at which bias ready first rises above half the supply during the ramp, and its level at the end.
+    Before the given time the supply is too low for the comparison to mean anything."""
+    scale = column(data, "time")
+    high = column(data, "v(brdy)") - column(data, "v(vdd)") / 2
+    rising = np.nonzero((high[:-1] < 0) & (high[1:] >= 0) & (scale[1:] > after))[0]
+    if not len(rising):
+        raise MeasureError("bias ready never rises during the ramp")
+    index = rising[0]
+    share = high[index] / (high[index] - high[index + 1])
+    time = scale[index] + share * (scale[index + 1] - scale[index])
+    current = abs(at(data, "i(vcopy)", scale[-1]))
+    return {"brdy_vdd_v": at(data, "v(vdd)", time), "brdy_final": at(data, "v(brdy)", scale[-1]),
+            "iref_rel": current / UNIT_CURRENT}
+
+
+def wakeup(data, later=3, limit_pct=0.1):
+    """For each fall of pd, the time to the first sampling edge flagged valid and that sample's error against
+    the sample a few periods later. Over the whole run, the samples flagged valid whose output is off the
+    last sample of the run, which is long settled, by more than the limit."""
+    taken = samples(data)
+    final_half = at(data, "v(vdd)", data["time"][-1]) / 2
+    falls = crossings(data, "v(pd)", final_half, -1)
+    if not falls:
+        raise MeasureError("pd never falls")
+    if not taken or not taken[-1][2]:
+        raise MeasureError("the last sample of the run is not flagged valid, so nothing settled to compare with")
+    times, errors = [], []
+    for fall in falls:
+        after = [sample for sample in taken if sample[0] > fall]
+        first = next((index for index, sample in enumerate(after) if sample[2]), None)
+        if first is None or first + later >= len(after) or not all(sample[2] for sample in after[first:first + later + 1]):
+            raise MeasureError(f"after pd falls at {fall:g} s, no valid sample has {later} valid periods after it")
+        times.append((after[first][0] - fall) * 1e6)
+        errors.append(abs(after[first][1] / after[first + later][1] - 1) * 100)
+    settled = taken[-1][1]
+    wrong = sum(abs(vdiff / settled - 1) * 100 > limit_pct for _, vdiff, flag in taken if flag)
+    return {"valid_us": max(times), "valid_error_pct": max(errors), "wake_wrong_valid": wrong, "wakes": len(falls)}
+
+
+def main(arguments):
+    kind, path = arguments[0], arguments[1]
+    data = read(os.path.join(os.environ.get("SIGNOFF_DIR", "."), path))
+    numbers = {key: float(value) for key, value in (word.split("=") for word in arguments[2:])}
+    if kind == "conversion":
+        figures = conversion(data, numbers["dc"], numbers["vex"], numbers["period"])
+    elif kind == "offset":
+        figures = offset(data, numbers["vex"])
+    elif kind == "startup":
+        figures = startup(data)
+    elif kind == "ramp":
+        figures = ramp(data)
+    elif kind == "noise":
+        figures = noise(data, numbers["vex"], numbers["csum"])
+    elif kind == "wakeup":
+        figures = wakeup(data)
+    else:
+        raise MeasureError(f"no figures of kind {kind}")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (MeasureError, KeyError, IndexError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

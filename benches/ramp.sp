@@ -1,0 +1,31 @@
+Bias ready flag during a slow supply ramp
+.option reltol=1e-4
+
+* pd held low while the supply ramps from zero to the 1.62 v minimum in 1 ms
+VSUP supply 0 pwl(0 0 1m 1.62)
+RSUP supply vdd 10
+VPD pdsource 0 0
+RPD pdsource pd 100
+
+xdut vdd 0 pd vbn vbp vcn vcp brdy bias
+
+* gate loads of the bias lines, 1.8 pf on vbn and vbp and 1 pf on the cascode gates
+XCBN vbn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCCN vcn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+XCCP vcp vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+XLOAD brdy 0 0 vdd vdd brdyb sky130_fd_sc_hd__inv_1
+
+* reference copy, an nmos unit whose drain follows vbn so that it carries what the unit diode carries
+XCOPY copy vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VCOPY follow copy 0
+ECOPY follow 0 vbn 0 1
+
+.control
+save i(vcopy) v(brdy) v(vdd)
+tran 100n 1.1m 0 0.5u uic
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(vdd) v(brdy) i(vcopy)
+.endc
+.end

@@ -1,0 +1,227 @@
+Stelric ota_core loop stability
+.include ../netlist/ota_core.spice
+.param vdd=1.8
+.option reltol=1e-4
+
+* supplies and host references
+vdd vdd 0 {vdd}
+vvcm vcms 0 {vdd/2}
+rvcm vcms vcm 200
+vvex vexs 0 0.8
+rvex vexs vex 50
+vpd pds 0 0
+rpd pds pd 100
+
+* static phase levels through the host impedance
+vhi his 0 {vdd}
+vlo los 0 0
+rhi1 his hi1 100
+rhi2 his hi2 100
+rlo1 los lo1 100
+rlo2 los lo2 100
+
+xbias vdd 0 pd vbn vbp vcn vcp brdy bias
+
+* charge transfer (PH2): differential, common-mode and icmfb loops
+xa vdd 0 gpa gna outpa outna icma vcm vbn vbp vcn vcp lo1 hi1 lo1 hi1 hi1 lo1 lo1 hi1 ota_core
+csa_p xpa vex 2p
+csa_n xna vex 2p
+xra_p xpa 0 sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46 MF=1
+xra_n xna 0 sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46 MF=1
+xia_p xpa icmba sky130_fd_pr__cap_mim_m3_1 W=13.98 L=13.98 MF=1
+xia_n xna icmba sky130_fd_pr__cap_mim_m3_1 W=13.98 L=13.98 MF=1
+cpa_p xpa 0 1.3p
+cpa_n xna 0 1.3p
+xfa_p xpa fpa sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
+xfa_n xna fna sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
+xs1a_pn xpa lo1 outna 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1a_pp xpa hi1 outna vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1a_nn xna lo1 outpa 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1a_np xna hi1 outpa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2a_pn fpa hi1 outna 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2a_pp fpa lo1 outna vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2a_nn fna hi1 outpa 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2a_np fna lo1 outpa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cla_p outpa 0 1.1p
+cla_n outna 0 1.1p
+
+* autozero (PH1): differential loop through S1
+xb vdd 0 gpb gnb outpb outnb icmb vcm vbn vbp vcn vcp hi2 lo2 hi2 lo2 lo2 hi2 lo2 hi2 ota_core
+csb_p xpb 0 2p
+csb_n xnb 0 2p
+xrb_p xpb vex sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46 MF=1
+xrb_n xnb vex sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46 MF=1
+xib_p xpb icmb sky130_fd_pr__cap_mim_m3_1 W=13.98 L=13.98 MF=1
+xib_n xnb icmb sky130_fd_pr__cap_mim_m3_1 W=13.98 L=13.98 MF=1
+cpb_p xpb 0 1.3p
+cpb_n xnb 0 1.3p
+xfb_p xpb fpb sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
+xfb_n xnb fnb sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
+xs1b_pn xpb hi2 outnb 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1b_pp xpb lo2 outnb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1b_nn xnb hi2 outpb 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1b_np xnb lo2 outpb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3b_pn fpb hi2 vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3b_pp fpb lo2 vcm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3b_nn fnb hi2 vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3b_np fnb lo2 vcm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+clb_p outpb 0 1.1p
+clb_n outnb 0 1.1p
+
+* operating point of the switched circuits
+* inductors of 1 TH hold the outputs at vcm, cmc at vbn, the summing nodes at the outputs and the
+* icmfb input at its output in dc, as the last ph1 leaves them, and are open at every analysed frequency.
+* the one on the icmfb input is 1 PH, because that loop has more gain.
+lfa_op outpa vcm 1e12
+lfa_on outna vcm 1e12
+lfa_xp xpa outna 1e12
+lfa_xn xna outpa 1e12
+lfa_cmc xa.cmc vbn 1e12
+lfa_inv xa.xicmfb.inv icma 1e15
+lfb_op outpb vcm 1e12
+lfb_on outnb vcm 1e12
+lfb_cmc xb.cmc vbn 1e12
+
+* loop injection: Middlebrook at the ota inputs and at ICM, shunt current at the outputs and CMC,
+* and at the icmfb input and ICM for its autozero loop
+vja_p gpa xpa dc 0 ac 0
+vja_n gna xna dc 0 ac 0
+ija_p 0 gpa dc 0 ac 0
+ija_n 0 gna dc 0 ac 0
+vjb_p gpb xpb dc 0 ac 0
+vjb_n gnb xnb dc 0 ac 0
+ijb_p 0 gpb dc 0 ac 0
+ijb_n 0 gnb dc 0 ac 0
+vji icmba icma dc 0 ac 0
+iji 0 icmba dc 0 ac 0
+ijo_p 0 outpa dc 0 ac 0
+ijo_n 0 outna dc 0 ac 0
+ijc 0 xa.cmc dc 0 ac 0
+ijz 0 xb.xicmfb.inv dc 0 ac 0
+ijm 0 icmb dc 0 ac 0
+
+.control
+set num_threads=1
+op
+
+* run 1: series voltages
+alter @vja_p[acmag]=0.5
+alter @vja_n[acmag]=0.5
+alter @vja_n[acphase]=180
+alter @vjb_p[acmag]=0.5
+alter @vjb_n[acmag]=0.5
+alter @vjb_n[acphase]=180
+alter @vji[acmag]=1
+ac dec 20 10 1g
+set volts = $curplot
+
+* run 2: shunt currents at the same points
+alter @vja_p[acmag]=0
+alter @vja_n[acmag]=0
+alter @vjb_p[acmag]=0
+alter @vjb_n[acmag]=0
+alter @vji[acmag]=0
+alter @ija_p[acmag]=0.5
+alter @ija_n[acmag]=0.5
+alter @ija_n[acphase]=180
+alter @ijb_p[acmag]=0.5
+alter @ijb_n[acmag]=0.5
+alter @ijb_n[acphase]=180
+alter @iji[acmag]=1
+ac dec 20 10 1g
+set amps = $curplot
+
+* run 3: common-mode current into the outputs
+alter @ija_p[acmag]=0
+alter @ija_n[acmag]=0
+alter @ijb_p[acmag]=0
+alter @ijb_n[acmag]=0
+alter @iji[acmag]=0
+alter @ijo_p[acmag]=0.5
+alter @ijo_n[acmag]=0.5
+ac dec 20 10 1g
+set outcm = $curplot
+
+* run 4: current into CMC
+alter @ijo_p[acmag]=0
+alter @ijo_n[acmag]=0
+alter @ijc[acmag]=1
+ac dec 20 10 1g
+set cmc = $curplot
+
+* runs 5 and 6: icmfb autozero loop, current into its input and into ICM
+alter @ijc[acmag]=0
+alter @ijz[acmag]=1
+ac dec 20 10 1g
+set azin = $curplot
+alter @ijz[acmag]=0
+alter @ijm[acmag]=1
+ac dec 20 10 1g
+
+* loop gains: T = (Tv Ti - 1) / (Tv + Ti + 2) for the series breaks, T = -A B for the loops inside ota_core
+let tva = -({$volts}.v(xpa)-{$volts}.v(xna))/({$volts}.v(gpa)-{$volts}.v(gna))
+let iaa = -({$amps}.i(vja_p)-{$amps}.i(vja_n))
+let tia = -iaa/(iaa+1)
+let ta = (tva*tia-1)/(tva+tia+2)
+let tvb = -({$volts}.v(xpb)-{$volts}.v(xnb))/({$volts}.v(gpb)-{$volts}.v(gnb))
+let iab = -({$amps}.i(vjb_p)-{$amps}.i(vjb_n))
+let tib = -iab/(iab+1)
+let tb = (tvb*tib-1)/(tvb+tib+2)
+let tvi = -{$volts}.v(icma)/{$volts}.v(icmba)
+let iai = -{$amps}.i(vji)
+let tii = -iai/(iai+1)
+let ti = (tvi*tii-1)/(tvi+tii+2)
+let back = {$outcm}.v(xa.cmc)/(({$outcm}.v(outpa)+{$outcm}.v(outna))/2)
+let forward = (({$cmc}.v(outpa)+{$cmc}.v(outna))/2)/{$cmc}.v(xa.cmc)
+let tc = -forward*back
+let tz = -({$azin}.v(icmb)/{$azin}.v(xb.xicmfb.inv))*(v(xb.xicmfb.inv)/v(icmb))
+
+let loops = 0
+let mag_ta = mag(ta)
+let ph_ta = cph(ta)*180/pi
+let mag_tb = mag(tb)
+let ph_tb = cph(tb)*180/pi
+let mag_tc = mag(tc)
+let ph_tc = cph(tc)*180/pi
+let mag_ti = mag(ti)
+let ph_ti = cph(ti)*180/pi
+let mag_tz = mag(tz)
+let ph_tz = cph(tz)*180/pi
+
+* every loop must be negative feedback at 1 kHz (point 40), within the lag of one pole,
+* or its margin means nothing
+let start = vector(5)
+let start[0] = abs(ph_ta[40])
+let start[1] = abs(ph_tb[40])
+let start[2] = abs(ph_tc[40])
+let start[3] = abs(ph_ti[40])
+let start[4] = abs(ph_tz[40])
+if vecmax(start) lt 100
+  let loops = 5
+else
+  echo "error: a loop is not negative feedback at 1 kHz (phases $&start)"
+end
+meas ac fc_a when mag_ta=1 fall=1
+meas ac pa find ph_ta at=fc_a
+meas ac fc_b when mag_tb=1 fall=1
+meas ac pb find ph_tb at=fc_b
+meas ac fc_c when mag_tc=1 fall=1
+meas ac pc find ph_tc at=fc_c
+meas ac fc_i when mag_ti=1 fall=1
+meas ac pi_ find ph_ti at=fc_i
+meas ac fc_z when mag_tz=1 fall=1
+meas ac pz find ph_tz at=fc_z
+if loops eq 5
+  let pm = 180 + pa
+  let pm_az = 180 + pb
+  let pm_cm = 180 + pc
+  let pm_icm = 180 + pi_
+  echo "pm_deg = $&pm"
+  echo "pm_az_deg = $&pm_az"
+  echo "pm_cm_deg = $&pm_cm"
+  let pm_icm_az = 180 + pz
+  echo "pm_icm_deg = $&pm_icm"
+  echo "pm_icm_az_deg = $&pm_icm_az"
+end
+.endc
+.end
