@@ -67,16 +67,16 @@ device MD3P pfet_01v8 {D PDB G PDD S VDD B VDD} {W 1 L 0.5 nf 1} {two clamp gate
 device MD3N nfet_01v8 {D PDB G PDD S VSS B VSS} {W 0.5 L 0.5 nf 1} {two clamp gates only}
 
 # s1, summing node onto the opposite output
-device MS1PN nfet_01v8_lvt {D XP G P1E S OUTN B VSS} {W 1 L 0.15 nf 1} {small, injection onto 6 pf}
-device MS1PP pfet_01v8_lvt {D XP G P1EB S OUTN B VDD} {W 2 L 0.35 nf 1} {matches the nmos charge}
-device MS1NN nfet_01v8_lvt {D XN G P1E S OUTP B VSS} {W 1 L 0.15 nf 1} {small, injection onto 6 pf}
-device MS1NP pfet_01v8_lvt {D XN G P1EB S OUTP B VDD} {W 2 L 0.35 nf 1} {matches the nmos charge}
+device MS1PN nfet_01v8_lvt {D XP G P1E S OUTN B VSS} {W 4 L 0.15 nf 1} {2.6 kohm at ss_cold keeps the autozero margin}
+device MS1PP pfet_01v8_lvt {D XP G P1EB S OUTN B VDD} {W 8 L 0.35 nf 2} {conducts at mid-rail when the nmos is weak}
+device MS1NN nfet_01v8_lvt {D XN G P1E S OUTP B VSS} {W 4 L 0.15 nf 1} {2.6 kohm at ss_cold keeps the autozero margin}
+device MS1NP pfet_01v8_lvt {D XN G P1EB S OUTP B VDD} {W 8 L 0.35 nf 2} {conducts at mid-rail when the nmos is weak}
 
 # s2, feedback plate onto the output
-device MS2PN nfet_01v8_lvt {D FP G P2 S OUTN B VSS} {W 2 L 0.15 nf 1} {keeps the feedback zero above 50 mhz}
-device MS2PP pfet_01v8_lvt {D FP G P2B S OUTN B VDD} {W 4 L 0.35 nf 1} {twice the nmos for mid-rail}
-device MS2NN nfet_01v8_lvt {D FN G P2 S OUTP B VSS} {W 2 L 0.15 nf 1} {keeps the feedback zero above 50 mhz}
-device MS2NP pfet_01v8_lvt {D FN G P2B S OUTP B VDD} {W 4 L 0.35 nf 1} {twice the nmos for mid-rail}
+device MS2PN nfet_01v8_lvt {D FP G P2 S OUTN B VSS} {W 4 L 0.15 nf 1} {keeps the feedback zero far above crossover}
+device MS2PP pfet_01v8_lvt {D FP G P2B S OUTN B VDD} {W 8 L 0.35 nf 2} {conducts at mid-rail when the nmos is weak}
+device MS2NN nfet_01v8_lvt {D FN G P2 S OUTP B VSS} {W 4 L 0.15 nf 1} {keeps the feedback zero far above crossover}
+device MS2NP pfet_01v8_lvt {D FN G P2B S OUTP B VDD} {W 8 L 0.35 nf 2} {conducts at mid-rail when the nmos is weak}
 
 # s3, feedback plate to vcm
 device MS3PN nfet_01v8_lvt {D FP G P1 S VCM B VSS} {W 1 L 0.15 nf 1} {0.5 pf plate, settles in ns}
