@@ -42,7 +42,7 @@ distribution and the pinned Python packages of requirements.txt:
 | `make main` | builds the netlists and the sequencer, and runs the whole front end converting at typical, printing its figures |
 | `make test` | builds the same and runs the project's tests (pytest) |
 
-`make sizing` reruns the OTA's sizing sweep, fit and geometric program (about ten minutes), and
+`make sizing` reruns the OTA's sizing sweep, fit and geometric program (about four minutes on three cores), and
 `make signoff` runs the whole sign-off.
 
 ## Tools
