@@ -165,20 +165,29 @@ def startup(data, band=0.01, tail=2e-6):
     return figures
 
 
-def ramp(data, after=50e-6):
-    """Supply at which bias ready first rises above half the supply during the ramp, and its level at the end.
-    Before the given time the supply is too low for the comparison to mean anything."""
+def first_high(data, name, after):
+    """Time at which a logic column first rises above half the supply after the given time."""
     scale = column(data, "time")
-    high = column(data, "v(brdy)") - column(data, "v(vdd)") / 2
+    high = column(data, name) - column(data, "v(vdd)") / 2
     rising = np.nonzero((high[:-1] < 0) & (high[1:] >= 0) & (scale[1:] > after))[0]
     if not len(rising):
-        raise MeasureError("bias ready never rises during the ramp")
+        raise MeasureError(f"{name} never rises during the ramp")
     index = rising[0]
     share = high[index] / (high[index] - high[index + 1])
-    time = scale[index] + share * (scale[index + 1] - scale[index])
+    return scale[index] + share * (scale[index + 1] - scale[index])
+
+
+def ramp(data, after=50e-6):
+    """Supply at which bias ready, and then the sequencer's valid flag, first rise above half the supply
+    during the ramp, and bias ready's level at the end. Before the given time the supply is too low for the
+    comparison to mean anything."""
+    scale = column(data, "time")
     current = abs(at(data, "i(vcopy)", scale[-1]))
-    return {"brdy_vdd_v": at(data, "v(vdd)", time), "brdy_final": at(data, "v(brdy)", scale[-1]),
-            "iref_rel": current / UNIT_CURRENT}
+    figures = {"brdy_vdd_v": at(data, "v(vdd)", first_high(data, "v(brdy)", after)),
+               "brdy_final": at(data, "v(brdy)", scale[-1]), "iref_rel": current / UNIT_CURRENT}
+    if "v(valid)" in data:
+        figures["valid_vdd_v"] = at(data, "v(vdd)", first_high(data, "v(valid)", after))
+    return figures
 
 
 def wakeup(data, later=3, limit_pct=0.1):

@@ -10,6 +10,9 @@ rvex vexs vex 50
 vvcm vcms 0 {vdd/2}
 rvcm vcms vcm 200
 vpd pd 0 0
+
+* the sequencer is left out and hold is driven low, because a co-simulated sequencer lives for one
+* analysis of a process and this deck runs many
 vhold hold 0 0
 
 * static phases, autozero first

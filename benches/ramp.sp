@@ -1,4 +1,5 @@
-Bias ready flag during a slow supply ramp
+Bias ready and valid flags during a slow supply ramp
+.include ../netlist/sequencer_cosim.spice
 .option reltol=1e-4
 
 * pd held low while the supply ramps from zero to the 1.62 v minimum in 1 ms
@@ -16,16 +17,24 @@ XCCN vcn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XCCP vcp vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XLOAD brdy 0 0 vdd vdd brdyb sky130_fd_sc_hd__inv_1
 
+* the sequencer counts the host's ph1, whose level follows the supply
+VPH1 ph1unit 0 pulse(0 1 0 2n 2n 2.198u 5u)
+BPH1 ph1source 0 v = v(ph1unit) * v(vdd)
+RPH1 ph1source ph1 100
+XSEQ vdd 0 pd brdy ph1 hold valid sequencer
+CHOLD hold 0 1p
+CVALID valid 0 100f
+
 * reference copy, an nmos unit whose drain follows vbn so that it carries what the unit diode carries
 XCOPY copy vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VCOPY follow copy 0
 ECOPY follow 0 vbn 0 1
 
 .control
-save i(vcopy) v(brdy) v(vdd)
+save i(vcopy) v(brdy) v(vdd) v(valid)
 tran 100n 1.1m 0 0.5u uic
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(vdd) v(brdy) i(vcopy)
+wrdata wave.txt v(vdd) v(brdy) v(valid) i(vcopy)
 .endc
 .end

@@ -53,8 +53,9 @@ own rows). No limit was eased for any finding.
      - serious
      - BRDY also needs a supply-level detector, so it stays low until the supply is close to
        its 1.62 V minimum.
-     - Project row brdy_level (the ramp bench's supply at which BRDY rises, over a 1 ms ramp);
-       project row wake_cases (supply ramp case).
+     - Project rows brdy_level and valid_level (the ramp bench's supply at which BRDY, and then the
+       co-simulated sequencer's VALID, first rise over a 1 ms ramp with PH1 running, at least
+       1.45 V); project row wake_cases (supply ramp case).
    * - PD rising about 1 ns before a PH2 falling edge lets the power-down clamps move the
        output before VALID falls.
      - minor

@@ -233,11 +233,14 @@ def test_startup_overshoot_counts_until_back_in_band(tmp_path):
     assert measure.startup(measure.read(tmp_path / "wave.txt"))["ref_start_us"] == pytest.approx(0.3 * 6.267, abs=0.01)
 
 
-def ramping(trip=1.5, stop=1.1e-3):
+def ramping(trip=1.5, stop=1.1e-3, valid_trip=None):
     time = np.arange(0, stop, 100e-9)
     vdd = np.minimum(time / 1e-3, 1) * 1.62
     brdy = np.where(vdd >= trip, vdd, 0.0)
-    return {"time": time, "v(vdd)": vdd, "v(brdy)": brdy, "i(vcopy)": np.full_like(time, -4.8e-6)}
+    columns = {"time": time, "v(vdd)": vdd, "v(brdy)": brdy, "i(vcopy)": np.full_like(time, -4.8e-6)}
+    if valid_trip is not None:
+        columns["v(valid)"] = np.where(vdd >= valid_trip, vdd, 0.0)
+    return columns
 
 
 def test_ramp_known_answer(tmp_path):
@@ -247,6 +250,16 @@ def test_ramp_known_answer(tmp_path):
         assert figures["brdy_vdd_v"] == pytest.approx(trip, abs=0.002)
         assert figures["brdy_final"] == pytest.approx(1.62)
         assert figures["iref_rel"] == pytest.approx(0.96)
+
+
+def test_ramp_valid_level(tmp_path):
+    write(tmp_path / "wave.txt", ramping(1.5, valid_trip=1.52))
+    figures = measure.ramp(measure.read(tmp_path / "wave.txt"))
+    assert figures["brdy_vdd_v"] == pytest.approx(1.5, abs=0.002)
+    assert figures["valid_vdd_v"] == pytest.approx(1.52, abs=0.002)
+    write(tmp_path / "wave.txt", ramping(1.5, valid_trip=1.7))
+    with pytest.raises(measure.MeasureError):
+        measure.ramp(measure.read(tmp_path / "wave.txt"))
 
 
 def test_ramp_without_a_rise_fails(tmp_path):
