@@ -50,7 +50,8 @@ do not exist yet. The worst corner is the one nearest its limit.
 | Wake-up, PD falling to the first valid sample | at most 20 us | 14.9 us | 14.9 us, every corner |
 | Error of the first valid sample | at most 0.1% | 0.0001% | 0.042%, ss_hot |
 | Samples flagged valid that are wrong (supply ramp, PD entry at a sampling edge) | 0 | 0 | 0, every corner |
-| Supply at which BRDY rises on a 1 ms ramp | 1.45 to 1.6 V | 1.49 V | 1.57 V, ss_hot |
+| Supply at which BRDY rises on a 1 ms ramp | 1.45 to 1.6 V | 1.50 V | 1.57 V, ss_hot |
+| Supply at which VALID first rises on the same ramp | 1.45 to 1.62 V | 1.51 V | 1.59 V, ss_hot |
 | Power-down current (VDD, VCM and VEX) | at most 2 uA | 0.0004 uA | 0.36 uA, ff_hot |
 | Active power at 200 kS/s | at most 1 mW | 0.17 mW | |
 | Offset after CDS, 3σ of 20 samples (stretch) | within ±2 fF | 0.67 fF | |
