@@ -19,8 +19,8 @@ device M2 nfet_01v8_lvt {D FOLDP G INN S TAIL B VSS} {W 96 L 1 nf 24} {24 finger
 # pmos sources and cascodes
 device MP1 pfet_01v8_lvt {D FOLDN G VBP S VDD B VDD} {W 40 L 1 nf 5} {5 units, half tail plus sink}
 device MP2 pfet_01v8_lvt {D FOLDP G VBP S VDD B VDD} {W 40 L 1 nf 5} {5 units, half tail plus sink}
-device MPC1 pfet_01v8_lvt {D OUTN G VCP S FOLDN B FOLDN} {W 72 L 2 nf 9} {9 fingers, gp result, own well}
-device MPC2 pfet_01v8_lvt {D OUTP G VCP S FOLDP B FOLDP} {W 72 L 2 nf 9} {9 fingers, gp result, own well}
+device MPC1 pfet_01v8_lvt {D OUTN G VCP S FOLDN B FOLDN} {W 80 L 2 nf 10} {10 fingers, gp result, own well}
+device MPC2 pfet_01v8_lvt {D OUTP G VCP S FOLDP B FOLDP} {W 80 L 2 nf 10} {10 fingers, gp result, own well}
 
 # nmos cascodes and sinks
 device MNC1 nfet_01v8_lvt {D OUTN G VCN S SINKN B VSS} {W 48 L 0.5 nf 12} {12 fingers, gp result}

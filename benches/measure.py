@@ -35,6 +35,32 @@ def read(path):
     return {name: rows[:, index] for index, name in enumerate(names)}
 
 
+def read_ac(path):
+    """Complex vectors of a wrdata file of an ac analysis, written with wr_singlescale and wr_vecnames:
+    the frequency, then each vector as a pair of columns of one name, real and imaginary."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no response")
+    names = [name.lower() for name in lines[0]]
+    pairs = names[1:]
+    if names[0] != "frequency" or len(pairs) % 2 or pairs[0::2] != pairs[1::2] or len(set(pairs[0::2])) != len(pairs) // 2:
+        raise MeasureError(f"{path} has no header of the frequency and pairs of one name")
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not numbers") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasureError(f"{path} has rows of another width than its header, a value that is not finite, or no rising frequency")
+    data = {"frequency": rows[:, 0]}
+    for index, name in enumerate(pairs[0::2]):
+        data[name] = rows[:, 1 + 2 * index] + 1j * rows[:, 2 + 2 * index]
+    return data
+
+
 def column(data, name):
     if name not in data:
         raise MeasureError(f"the waveform has no column {name}")
@@ -141,6 +167,51 @@ def noise(data, vex, summing_capacitance):
             "frozen_mv": math.sqrt(parts["summing_v2"]) * gain * 1e3, "plate_mv": math.sqrt(parts["plate_v2"]) * 1e3}
 
 
+def middlebrook(voltage_ratio, returned_current):
+    """Loop gain from a series voltage injection and a shunt current injection at one break. The voltage
+    ratio is -v(y)/v(x) across the series source; the current is what returns from the y side for a unit
+    current injected at x, so the current ratio is -i/(i + 1)."""
+    current_ratio = -returned_current / (returned_current + 1)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def margin(frequency, loop, check=1e3, lag_deg=100, lead_deg=45):
+    """Crossover frequency and phase margin of a loop gain that is positive at low frequency. The phase is
+    unwrapped from the lowest frequency. At the check frequency it must lie between a pole's lag and a small
+    lead, or the loop is not negative feedback there and has no margin: a positive-feedback loop shows
+    +90 to 180 degrees, which a test of the magnitude of the phase alone cannot tell from a lag."""
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if not -lag_deg < np.interp(math.log10(check), np.log10(frequency), phase) < lead_deg:
+        raise MeasureError(f"the loop is not negative feedback at {check:g} Hz")
+    falling = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if not len(falling):
+        raise MeasureError("the loop gain never falls through unity")
+    index = falling[0]
+    low, high = np.log10(frequency[index:index + 2])
+    share = -np.log10(magnitude[index]) / (np.log10(magnitude[index + 1]) - np.log10(magnitude[index]))
+    crossover = low + share * (high - low)
+    return 10**crossover, 180 + float(np.interp(crossover, [low, high], phase[index:index + 2]))
+
+
+def stability(data):
+    """Phase margins of the five loops of the stability bench."""
+    frequency = data["frequency"]
+    loops = {
+        "pm_deg": middlebrook(column(data, "tva"), column(data, "iaa")),
+        "pm_az_deg": middlebrook(column(data, "tvb"), column(data, "iab")),
+        "pm_icm_deg": middlebrook(column(data, "tvi"), column(data, "iai")),
+        "pm_cm_deg": -column(data, "cm_forward") * column(data, "cm_back"),
+        "pm_icm_az_deg": -column(data, "az_forward") * column(data, "az_back"),
+    }
+    figures = {}
+    for name, loop in loops.items():
+        crossover, phase_margin = margin(frequency, loop)
+        figures[name] = phase_margin
+        figures[name.replace("pm_", "fc_").replace("_deg", "_hz")] = crossover
+    return figures
+
+
 UNIT_CURRENT = 5e-6
 
 
@@ -215,10 +286,12 @@ def wakeup(data, later=3, limit_pct=0.1):
 
 
 def main(arguments):
-    kind, path = arguments[0], arguments[1]
-    data = read(os.path.join(os.environ.get("SIGNOFF_DIR", "."), path))
+    kind, path = arguments[0], os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments[1])
+    data = read_ac(path) if kind == "stability" else read(path)
     numbers = {key: float(value) for key, value in (word.split("=") for word in arguments[2:])}
-    if kind == "conversion":
+    if kind == "stability":
+        figures = stability(data)
+    elif kind == "conversion":
         figures = conversion(data, numbers["dc"], numbers["vex"], numbers["period"])
     elif kind == "offset":
         figures = offset(data, numbers["vex"])

@@ -158,70 +158,19 @@ alter @ijz[acmag]=0
 alter @ijm[acmag]=1
 ac dec 20 10 1g
 
-* loop gains: T = (Tv Ti - 1) / (Tv + Ti + 2) for the series breaks, T = -A B for the loops inside ota_core
+* readouts of each break, combined into loop gains and margins by the bench's post
 let tva = -({$volts}.v(xpa)-{$volts}.v(xna))/({$volts}.v(gpa)-{$volts}.v(gna))
 let iaa = -({$amps}.i(vja_p)-{$amps}.i(vja_n))
-let tia = -iaa/(iaa+1)
-let ta = (tva*tia-1)/(tva+tia+2)
 let tvb = -({$volts}.v(xpb)-{$volts}.v(xnb))/({$volts}.v(gpb)-{$volts}.v(gnb))
 let iab = -({$amps}.i(vjb_p)-{$amps}.i(vjb_n))
-let tib = -iab/(iab+1)
-let tb = (tvb*tib-1)/(tvb+tib+2)
 let tvi = -{$volts}.v(icma)/{$volts}.v(icmba)
 let iai = -{$amps}.i(vji)
-let tii = -iai/(iai+1)
-let ti = (tvi*tii-1)/(tvi+tii+2)
-let back = {$outcm}.v(xa.cmc)/(({$outcm}.v(outpa)+{$outcm}.v(outna))/2)
-let forward = (({$cmc}.v(outpa)+{$cmc}.v(outna))/2)/{$cmc}.v(xa.cmc)
-let tc = -forward*back
-let tz = -({$azin}.v(icmb)/{$azin}.v(xb.xicmfb.inv))*(v(xb.xicmfb.inv)/v(icmb))
-
-let loops = 0
-let mag_ta = mag(ta)
-let ph_ta = cph(ta)*180/pi
-let mag_tb = mag(tb)
-let ph_tb = cph(tb)*180/pi
-let mag_tc = mag(tc)
-let ph_tc = cph(tc)*180/pi
-let mag_ti = mag(ti)
-let ph_ti = cph(ti)*180/pi
-let mag_tz = mag(tz)
-let ph_tz = cph(tz)*180/pi
-
-* every loop must be negative feedback at 1 kHz (point 40), within the lag of one pole,
-* or its margin means nothing
-let start = vector(5)
-let start[0] = abs(ph_ta[40])
-let start[1] = abs(ph_tb[40])
-let start[2] = abs(ph_tc[40])
-let start[3] = abs(ph_ti[40])
-let start[4] = abs(ph_tz[40])
-if vecmax(start) lt 100
-  let loops = 5
-else
-  echo "error: a loop is not negative feedback at 1 kHz (phases $&start)"
-end
-meas ac fc_a when mag_ta=1 fall=1
-meas ac pa find ph_ta at=fc_a
-meas ac fc_b when mag_tb=1 fall=1
-meas ac pb find ph_tb at=fc_b
-meas ac fc_c when mag_tc=1 fall=1
-meas ac pc find ph_tc at=fc_c
-meas ac fc_i when mag_ti=1 fall=1
-meas ac pi_ find ph_ti at=fc_i
-meas ac fc_z when mag_tz=1 fall=1
-meas ac pz find ph_tz at=fc_z
-if loops eq 5
-  let pm = 180 + pa
-  let pm_az = 180 + pb
-  let pm_cm = 180 + pc
-  let pm_icm = 180 + pi_
-  echo "pm_deg = $&pm"
-  echo "pm_az_deg = $&pm_az"
-  echo "pm_cm_deg = $&pm_cm"
-  let pm_icm_az = 180 + pz
-  echo "pm_icm_deg = $&pm_icm"
-  echo "pm_icm_az_deg = $&pm_icm_az"
-end
+let cm_back = {$outcm}.v(xa.cmc)/(({$outcm}.v(outpa)+{$outcm}.v(outna))/2)
+let cm_forward = (({$cmc}.v(outpa)+{$cmc}.v(outna))/2)/{$cmc}.v(xa.cmc)
+let az_forward = {$azin}.v(icmb)/{$azin}.v(xb.xicmfb.inv)
+let az_back = v(xb.xicmfb.inv)/v(icmb)
+set wr_singlescale
+set wr_vecnames
+wrdata loops.txt tva iaa tvb iab tvi iai cm_back cm_forward az_forward az_back
 .endc
 .end

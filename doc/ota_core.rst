@@ -31,7 +31,7 @@ Device         Kit device          Size (W / L in um, nf)     Reason
 MT             nfet_01v8_lvt       24 / 1, 6                  6 units, GP result
 M1, M2         nfet_01v8_lvt       96 / 1, 24                 24 fingers, GP result
 MP1, MP2       pfet_01v8_lvt       40 / 1, 5                  5 units, half the tail plus sink
-MPC1, MPC2     pfet_01v8_lvt       72 / 2, 9                  9 fingers, GP result, own well
+MPC1, MPC2     pfet_01v8_lvt       80 / 2, 10                 10 fingers, GP result, own well
 MNC1, MNC2     nfet_01v8_lvt       48 / 0.5, 12               12 fingers, GP result
 MN1, MN2       nfet_01v8_lvt       4 / 1, 1                   1 unit on VBN, GP result
 MN3, MN4       nfet_01v8_lvt       4 / 1, 1                   1 unit on CMC, GP result
@@ -79,19 +79,19 @@ Sizing
 
 The OTA is sized by statistical geometric programming (S. R. Chowdhury, S. Bhardwaj, J. Kitchen, Design Automation of CMOS Op-Amps Using Statistical Geometric Programming, sections II and III.A). ``make sizing`` runs the flow in sizing/ and writes the sizing summary, which lists every exponent and R\ :sup:`2`.
 
-The sweep draws 240 log-uniform samples (fixed seed) of five variables: the input pair fingers, the tail units, the sink units per side, and the finger counts of the PMOS and NMOS cascodes. Each source carries half the tail plus the sink units. Every sample runs on a copy of the xschem netlist of ota with these counts as parameters, with the CMFB cell held in one phase, in three parallel ngspice processes of one thread each. Each sample has two loops side by side. The PH2 loop has beta = 0.081 and 1.76 pF of effective load, and the PH1 loop is in unity gain into 7.5 pF through S1 as transistors. The bias lines come from ideal sources of the nominal unit bias, which is acceptable in this design tool and nowhere else. The sweep takes about three minutes.
+The sweep draws 240 log-uniform samples (fixed seed) of five variables: the input pair fingers, the tail units, the sink units per side, and the finger counts of the PMOS and NMOS cascodes. Each source carries half the tail plus the sink units. Every sample runs on a copy of the xschem netlist of ota with these counts as parameters, with the CMFB cell held in one phase, in three parallel ngspice processes of one thread each. Each sample has two loops side by side. The PH2 loop has beta = 0.081 and 1.76 pF of effective load, and the PH1 loop is in unity gain into 7.5 pF through S1 as transistors of the sizes in the switch block. The bias lines come from ideal sources of the nominal unit bias, which is acceptable in this design tool and nowhere else. The sweep takes about three minutes.
 
-For DC gain, PH2 loop crossover, phase margin in each phase, PH2 output noise (10 kHz to 1 GHz) and OTA power, a monomial in the five variables is fitted by least squares in log space on the samples whose devices are all in saturation. R\ :sup:`2` on a held-out quarter of the samples is between 0.87 (PH1 phase margin) and 0.99. The geometric program minimises power under the bounds below, as a linear program in the logarithms solved with scipy, aiming 3% inside each bound. The result is rounded to the whole-finger neighbour with the least predicted power that meets every bound, and is simulated again.
+For DC gain, PH2 loop crossover, phase margin in each phase, PH2 output noise (10 kHz to 1 GHz) and OTA power, a monomial in the five variables is fitted by least squares in log space on the samples whose devices are all in saturation. R\ :sup:`2` on a held-out quarter of the samples is between 0.87 (PH1 phase margin) and 0.99. The geometric program minimises power under the bounds below, as a linear program in the logarithms solved with scipy, aiming 3% inside each bound. The whole-finger neighbours of the solution that the models put inside the bounds are simulated again in order of predicted power, and the first that meets every bound in simulation is kept. The cheapest neighbour, with four tail units, missed the gain bound (1351 against 1413) and the noise bound in simulation, so the second, with six, was kept.
 
 =========================  ===========  =============  =============
 Figure (tt, 1.8 V)         Bound        Predicted      Simulated
 =========================  ===========  =============  =============
-DC gain                    >= 63 dB     63.6 dB        63.4 dB
-PH2 loop crossover         >= 1.0 MHz   1.86 MHz       1.82 MHz
-PH2 phase margin           >= 65 deg    86.0 deg       86.2 deg
-PH1 phase margin           >= 65 deg    68.1 deg       68.1 deg
-PH2 output noise           <= 0.42 mV   0.395 mV       0.400 mV
-OTA power                  minimised    81 uW          79 uW
+DC gain                    >= 63 dB     64.0 dB        63.8 dB
+PH2 loop crossover         >= 1.0 MHz   1.88 MHz       1.82 MHz
+PH2 phase margin           >= 65 deg    87.5 deg       87.6 deg
+PH1 phase margin           >= 65 deg    80.4 deg       80.6 deg
+PH2 output noise           <= 0.42 mV   0.384 mV       0.388 mV
+OTA power                  minimised    81 uW          80 uW
 =========================  ===========  =============  =============
 
 The crossover bound is the settling budget (0.81 MHz) with margin. The noise bound keeps the PH2 share of the noise row below 0.13 fF. The gain bound is below the 70 dB of the budget, because with the PMOS source units 0.2 V from VDD no sample of the sweep exceeds 66.5 dB. The finite-gain error is about 0.8% instead of 0.4%.
@@ -99,35 +99,25 @@ The crossover bound is the settling budget (0.81 MHz) with margin. The noise bou
 Loop stability
 --------------
 
-The stability bench holds two ota_core instances with the real bias cell, one in the PH2 state and one in the PH1 state, with kit MIM capacitors for Cf, Cref and Cicm, 2 pF sensor sides, 1.3 pF on each summing node and 1.1 pF on each output. Large inductors set the operating point that the switched circuits would leave and are open at every analysed frequency. The differential loops are broken at the OTA inputs and the ICMFB loop at ICM by Middlebrook's double injection, which keeps every load in place. The CMFB loop and the ICMFB autozero loop lie inside ota_core, so each loop gain is taken as -A B from shunt current injections at two nodes of the loop (the output mean and CMC, or ICM and INV), where A and B are the responses of each node to the other. The bench prints no margin when a loop is not negative feedback at 1 kHz or a crossover is not found.
+The stability bench holds two ota_core instances with the real bias cell, one in the PH2 state and one in the PH1 state, with kit MIM capacitors for Cf, Cref and Cicm, 2 pF sensor sides, 1.3 pF on each summing node and 1.1 pF on each output. Large inductors set the operating point that the switched circuits would leave and are open at every analysed frequency. The differential loops are broken at the OTA inputs and the ICMFB loop at ICM by Middlebrook's double injection, which keeps every load in place. The CMFB loop and the ICMFB autozero loop lie inside ota_core, so each loop gain is taken as -A B from shunt current injections at two nodes of the loop (the output mean and CMC, or ICM and INV), where A and B are the responses of each node to the other. The deck writes the readouts of each break, and the bench's post (benches/measure.py) combines them into loop gains and takes each crossover and margin. It gives no margin when a loop is not negative feedback at 1 kHz or a crossover is not found.
 
-The figures below are schematic figures from ``signoff sim signoff/stelric.toml stability --corner tt``.
+The figures below are schematic figures from the whole ``signoff run signoff/stelric.toml`` at its four corners, with S1 and S2 as lvt transmission gates of a 4 um NMOS and an 8 um PMOS, the sizes of the switch block. Crossovers are at tt.
 
-=================  =============================================  =========  ============
-Figure             Loop                                           Crossover  Margin
-=================  =============================================  =========  ============
-pm_deg             differential, PH2                              1.77 MHz   86.3 deg
-pm_az_deg          differential, PH1 autozero through S1          5.0 MHz    66.1 deg
-pm_cm_deg          output common mode with the CMFB, PH2          5.79 MHz   87.4 deg
-pm_icm_deg         summing-node common mode with the ICMFB, PH2   0.73 MHz   88.2 deg
-pm_icm_az_deg      ICMFB amplifier in autozero, PH1               1.34 MHz   70.1 deg
-=================  =============================================  =========  ============
+=================  =============================================  =========  ======  =======  ======  ======
+Figure             Loop                                           Crossover  tt      ss_cold  ss_hot  ff_hot
+=================  =============================================  =========  ======  =======  ======  ======
+pm_deg             differential, PH2                              1.74 MHz   88.4    89.3     87.3    87.3
+pm_az_deg          differential, PH1 autozero through S1          5.26 MHz   82.3    82.5     77.2    79.0
+pm_cm_deg          output common mode with the CMFB, PH2          5.62 MHz   85.2    85.2     85.9    85.6
+pm_icm_deg         summing-node common mode with the ICMFB, PH2   0.73 MHz   88.1    88.2     88.0    87.8
+pm_icm_az_deg      ICMFB amplifier in autozero, PH1               1.34 MHz   70.0    98.3     82.8    63.5
+=================  =============================================  =========  ======  =======  ======  ======
 
-The same deck, run in ngspice with the kit's corner model files in place of the typical ones, gives the margins below (degrees). These runs are outside sign-off.
-
-=========  ======  =========  =========  ==========  =============
-Corner     pm      pm_az      pm_cm      pm_icm      pm_icm_az
-=========  ======  =========  =========  ==========  =============
-ss_cold    51.3    21.6       84.9       90.4        98.4
-ss_hot     83.5    49.9       89.0       88.1        82.8
-ff_hot     86.7    74.1       85.9       87.9        63.5
-=========  ======  =========  =========  ==========  =============
-
-The autozero margin at ss_hot, and both differential margins at ss_cold, fall below 60 degrees because of the resistance of S1 and S2, which puts a pole with the 6.2 pF of the summing node inside the loop. At VDD / 2 that resistance is 9.5 kOhm at tt, 15 kOhm at ss_hot and 313 kOhm at ss_cold. The PH1 crossover cannot be lowered below 2.9 times the 0.81 MHz that PH2 settling needs, so these margins depend on the switches, not on the OTA.
+With the first switches, a 1 um NMOS and a 2 um PMOS, the same deck run outside sign-off with the kit's corner model files gave an autozero margin of 49.9 degrees at ss_hot and 21.6 degrees at ss_cold, and 51.3 degrees for the PH2 loop at ss_cold. Their resistance at VDD / 2 was 15 kOhm at ss_hot and 313 kOhm at ss_cold, and with the 6.2 pF of the summing node it put a pole inside the loop. The PH1 crossover cannot be lowered below 2.9 times the 0.81 MHz that PH2 settling needs, so the switches were widened rather than the OTA changed.
 
 The CMC and ICMFB input nets are reached by the bench as xa.cmc, xa.xicmfb.inv and xb.xicmfb.inv, so a drawn ota_core must keep those two nets labelled.
 
 Figures at tt
 -------------
 
-``signoff sim signoff/stelric.toml conversion --corner tt`` gives, on the schematic, a conversion error of -1.72% at dC = +200 fF, a settling error of 0.016%, a summing-node common-mode shift of 0.05 mV at the sampling edge, and an active power of 0.170 mW for the whole front end. Under its ten mismatch samples the conversion error lies between -2.59% and -1.48%.
+The whole ``signoff run signoff/stelric.toml`` gives, on the schematic at tt, a conversion error of -1.73% at dC = +200 fF, a settling error of 0.028%, a summing-node common-mode shift of 0.03 mV at the sampling edge, an input-referred noise of 0.26 fF and an active power of 0.170 mW for the whole front end. Under its ten mismatch samples the conversion error lies between -2.59% and -1.51%.

@@ -32,6 +32,8 @@ VALID is also low whenever PD is high, whatever the state.
 Timing rules
 ------------
 
+The delays and currents in this note come from scratch ngspice transients of the two views at tt (ff for the leakage), outside the project's benches, and were not kept. The macro's own figures are those of the wakeup, ramp and sleep benches.
+
 The reset acts asynchronously, so HOLD rises within the set-to-output delay of a flop (0.45 ns at tt in the kit-cell view) and needs no clock.
 
 The release of the reset is asynchronous to PH1, so it passes two flop stages. HOLD falls and VALID rises at the second PH1 rising edge after the release, which is 5 to 10 us later with the 5 us period of PH1. A release that falls inside the recovery time of a flop may miss the first edge and is counted from the next one.

@@ -52,17 +52,28 @@ def meets(values, bounds):
 
 
 def round_sizes(x, models):
-    """The whole-finger neighbour of the solution with least predicted power inside the bounds."""
+    """The whole-finger neighbours of the solution that the models predict inside the bounds, by predicted power."""
     names = list(sweep.RANGES)
-    best = None
+    found = []
     for choice in itertools.product(*(whole(name, value) for name, value in zip(names, x))):
         point = np.array(choice, dtype=float)
         predicted = {name: fit.predict(*models[name], point) for name in MODELLED}
-        if meets(predicted, BOUNDS) and (best is None or predicted["power_w"] < best[0]):
-            best = (predicted["power_w"], choice)
-    if best is None:
+        if meets(predicted, BOUNDS):
+            found.append((predicted["power_w"], dict(zip(names, (int(value) for value in choice)))))
+    if not found:
         raise SystemExit("no whole-finger neighbour of the solution meets the bounds")
-    return dict(zip(names, (int(value) for value in best[1])))
+    return [sizes for _, sizes in sorted(found, key=lambda pair: pair[0])]
+
+
+def misses_of(simulated):
+    missed = []
+    for name, sense, bound in BOUNDS:
+        value = simulated[name]
+        if (sense == ">=" and value < bound) or (sense == "<=" and value > bound):
+            missed.append(f"{LABELS[name]} {value:.4g} against {sense} {bound:.4g}")
+    if simulated["margin_v"] <= 0:
+        missed.append("a device is out of saturation")
+    return missed
 
 
 def signed_off_sizes():
@@ -105,20 +116,20 @@ def main():
     ranges = list(sweep.RANGES.values())
     aimed = [(name, sense, bound * AIM if sense == ">=" else bound / AIM) for name, sense, bound in BOUNDS]
     solution, power = gp.solve(models, "power_w", aimed, ranges)
-    rounded = round_sizes(solution, models)
-    checked = sweep.simulate([rounded], workers=1)[0]
-    if checked is None or any(checked.get(name) is None for name in sweep.FIGURES):
-        raise SystemExit("the check of the rounded sizes did not run")
-    simulated = figures_of(checked)
+    # the fit's error can put a neighbour that it predicts inside a bound outside it in simulation,
+    # so the neighbours are checked in ngspice by predicted power and the first that meets every bound is kept
+    tried = []
+    for rounded in round_sizes(solution, models):
+        checked = sweep.simulate([rounded], workers=1)[0]
+        if checked is None or any(checked.get(name) is None for name in sweep.FIGURES):
+            raise SystemExit("the check of the rounded sizes did not run")
+        simulated = figures_of(checked)
+        misses = misses_of(simulated)
+        tried.append((rounded, simulated, misses))
+        if not misses:
+            break
     point = np.array([rounded[name] for name in sweep.RANGES], dtype=float)
 
-    misses = []
-    for name, sense, bound in BOUNDS:
-        value = simulated[name]
-        if (sense == ">=" and value < bound) or (sense == "<=" and value > bound):
-            misses.append(f"{LABELS[name]} {value:.4g} against {sense} {bound:.4g}")
-    if simulated["margin_v"] <= 0:
-        misses.append("a device is out of saturation")
     ota = signed_off_sizes()
     expected = netlist.derived(rounded)
     differ = sorted(name for name in ota if ota[name] != expected[name])
@@ -155,6 +166,12 @@ def main():
             table(["Variable", "Solution", "Rounded"],
                   [(name, f"{value:.2f}", rounded[name]) for name, value in zip(variables, solution)]), "",
             "## Check of the rounded sizes", "",
+            "Whole-finger neighbours of the solution that the models put inside the bounds, checked in ngspice "
+            "in order of predicted power until one meets every bound:", "",
+            table(variables + ["Gain (V/V)", "Noise (V rms)", "Power (W)", "Bounds"],
+                  [tuple(sizes[name] for name in variables) + (f"{values['gain']:.4g}", f"{values['noise_v']:.4g}",
+                   f"{values['power_w']:.4g}", "met" if not missed else "missed") for sizes, values, missed in tried]), "",
+            "The kept sizes:", "",
             table(["Figure", "Predicted", "Simulated"],
                   [(LABELS[name], f"{fit.predict(*models[name], point):.4g}", f"{simulated[name]:.4g}")
                    for name in MODELLED]), "",

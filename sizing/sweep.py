@@ -42,8 +42,9 @@ def mim(name, top, bottom, side):
 
 
 def switch(name, a, b, gate, gate_bar):
-    return (f"{name}n {a} {gate} {b} 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
-            f"{name}p {a} {gate_bar} {b} VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
+    # the sizes of S1 and S2 in the switch block
+    return (f"{name}n {a} {gate} {b} 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+            f"{name}p {a} {gate_bar} {b} VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16\n")
 
 
 def configuration(tag, phase):

@@ -266,3 +266,62 @@ def test_ramp_without_a_rise_fails(tmp_path):
     write(tmp_path / "wave.txt", ramping(trip=2.0))
     with pytest.raises(measure.MeasureError):
         measure.ramp(measure.read(tmp_path / "wave.txt"))
+
+
+FREQUENCY = np.logspace(1, 9, 161)
+
+
+def two_pole(gain, first, second):
+    return gain / ((1 + 1j * FREQUENCY / first) * (1 + 1j * FREQUENCY / second))
+
+
+def test_middlebrook_recovers_a_loaded_loop():
+    gain = two_pole(3000, 1e3, 50e6)
+    inner = 1 / (1j * 2 * np.pi * FREQUENCY * 2e-12) + 20e3
+    outer = 5e3 + 1j * 2 * np.pi * FREQUENCY * 1e-6
+    voltage_ratio = gain + outer / inner
+    node = 1 / (1 / inner + (1 + gain) / outer)
+    returned = node / inner - 1
+    expected = gain * inner / (inner + outer)
+    assert np.allclose(measure.middlebrook(voltage_ratio, returned), expected, rtol=1e-9)
+
+
+def test_margin_known_answers():
+    # a pole at 10 Hz and one at 1 MHz, with the gain that crosses at 1 MHz: 45 degrees there
+    gain = math.sqrt(2) * math.sqrt(1 + 1e10)
+    crossover, phase_margin = measure.margin(FREQUENCY, two_pole(gain, 10, 1e6))
+    assert crossover == pytest.approx(1e6, rel=0.02)
+    assert phase_margin == pytest.approx(45.0, abs=0.3)
+    crossover, phase_margin = measure.margin(FREQUENCY, two_pole(1e5, 10, 4e6))
+    expected = 180 - math.degrees(math.atan(crossover / 10)) - math.degrees(math.atan(crossover / 4e6))
+    assert phase_margin == pytest.approx(expected, abs=0.3)
+    assert phase_margin == pytest.approx(76.3, abs=0.5)
+
+
+def test_margin_refuses_positive_feedback_and_no_crossover():
+    for first in (10, 1e3, 1e5):
+        with pytest.raises(measure.MeasureError):
+            measure.margin(FREQUENCY, -two_pole(1e5, first, 4e6))
+        assert measure.margin(FREQUENCY, two_pole(1e5, first, 4e6))[1] > 0
+    with pytest.raises(measure.MeasureError):
+        measure.margin(FREQUENCY, two_pole(0.5, 10, 4e6))
+
+
+def test_stability_file_and_bad_files(tmp_path):
+    names = ["tva", "iaa", "tvb", "iab", "tvi", "iai", "cm_back", "cm_forward", "az_forward", "az_back"]
+    loop = two_pole(1e5, 10, 4e6)
+    # a break with an ideal voltage-driven input: the current ratio is unbounded, so T is the voltage ratio
+    values = {"tva": loop, "iaa": np.full_like(loop, -1 + 1e-12), "tvb": loop, "iab": np.full_like(loop, -1 + 1e-12),
+              "tvi": loop, "iai": np.full_like(loop, -1 + 1e-12), "cm_back": -loop, "cm_forward": np.ones_like(loop),
+              "az_forward": np.ones_like(loop), "az_back": -loop}
+    with open(tmp_path / "loops.txt", "w") as handle:
+        handle.write("frequency " + " ".join(f"{name} {name}" for name in names) + "\n")
+        for index, frequency in enumerate(FREQUENCY):
+            handle.write(f"{frequency:.9e} " + " ".join(f"{values[name][index].real:.12e} {values[name][index].imag:.12e}" for name in names) + "\n")
+    figures = measure.stability(measure.read_ac(tmp_path / "loops.txt"))
+    for name in ("pm_deg", "pm_az_deg", "pm_cm_deg", "pm_icm_deg", "pm_icm_az_deg"):
+        assert figures[name] == pytest.approx(76.3, abs=0.5)
+    with open(tmp_path / "loops.txt", "w") as handle:
+        handle.write("frequency tva tva iaa\n1 1 0 1\n2 1 0 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_ac(tmp_path / "loops.txt")

@@ -23,10 +23,10 @@ Each figure is fitted as c times the product of the variables to the exponents b
 | Figure | c | f_in | n_tail | n_sink | f_pc | f_nc | R^2 |
 |---|---|---|---|---|---|---|---|
 | DC gain (V/V) | 291.9 | +0.182 | +0.355 | -1.087 | +0.516 | +0.020 | 0.987 |
-| PH2 loop crossover (Hz) | 2.039e+05 | +0.146 | +0.633 | -0.121 | +0.327 | -0.008 | 0.987 |
-| PH2 phase margin (deg) | 97.8 | -0.009 | -0.024 | +0.035 | -0.039 | +0.001 | 0.921 |
-| PH1 phase margin (deg) | 129.9 | -0.040 | -0.113 | +0.132 | -0.197 | +0.010 | 0.868 |
-| PH2 output noise (V rms) | 0.0004784 | -0.066 | -0.182 | +0.179 | +0.104 | -0.004 | 0.983 |
+| PH2 loop crossover (Hz) | 1.992e+05 | +0.146 | +0.633 | -0.119 | +0.327 | -0.008 | 0.987 |
+| PH2 phase margin (deg) | 95.5 | -0.007 | -0.016 | +0.026 | -0.025 | +0.000 | 0.945 |
+| PH1 phase margin (deg) | 104.2 | -0.019 | -0.046 | +0.056 | -0.069 | +0.001 | 0.898 |
+| PH2 output noise (V rms) | 0.000485 | -0.069 | -0.191 | +0.187 | +0.089 | -0.003 | 0.985 |
 | OTA power (W) | 1.889e-05 | -0.000 | +0.605 | +0.318 | +0.073 | -0.004 | 0.986 |
 
 ## Geometric program
@@ -44,23 +44,32 @@ Power is minimised under the bounds below, as a linear program in the logarithms
 | Variable | Solution | Rounded |
 |---|---|---|
 | f_in | 24.00 | 24 |
-| n_tail | 5.12 | 6 |
+| n_tail | 4.45 | 6 |
 | n_sink | 2.00 | 2 |
-| f_pc | 9.35 | 9 |
+| f_pc | 10.30 | 10 |
 | f_nc | 12.00 | 12 |
 
 ## Check of the rounded sizes
 
+Whole-finger neighbours of the solution that the models put inside the bounds, checked in ngspice in order of predicted power until one meets every bound:
+
+| f_in | n_tail | n_sink | f_pc | f_nc | Gain (V/V) | Noise (V rms) | Power (W) | Bounds |
+|---|---|---|---|---|---|---|---|---|
+| 24 | 4 | 2 | 11 | 12 | 1351 | 0.0004261 | 6.379e-05 | missed |
+| 24 | 6 | 2 | 10 | 12 | 1546 | 0.000388 | 7.95e-05 | met |
+
+The kept sizes:
+
 | Figure | Predicted | Simulated |
 |---|---|---|
-| DC gain (V/V) | 1509 | 1476 |
-| PH2 loop crossover (Hz) | 1.863e+06 | 1.82e+06 |
-| PH2 phase margin (deg) | 86.01 | 86.13 |
-| PH1 phase margin (deg) | 68.05 | 68.14 |
-| PH2 output noise (V rms) | 0.0003946 | 0.0003996 |
-| OTA power (W) | 8.085e-05 | 7.901e-05 |
+| DC gain (V/V) | 1593 | 1546 |
+| PH2 loop crossover (Hz) | 1.884e+06 | 1.816e+06 |
+| PH2 phase margin (deg) | 87.48 | 87.61 |
+| PH1 phase margin (deg) | 80.4 | 80.63 |
+| PH2 output noise (V rms) | 0.000384 | 0.000388 |
+| OTA power (W) | 8.147e-05 | 7.95e-05 |
 
-Smallest saturation margin (vds - vdsat): 50.8 mV.
+Smallest saturation margin (vds - vdsat): 56.8 mV.
 
 Every bound is met in simulation.
 

@@ -13,4 +13,4 @@ Four changes recovered about 13 dB:
 - The input pair is L = 1 um, which halves its share of the conductance at the folding node.
 - The sizing sweep showed that the gain rises with the tail current and falls with the sink current, so the geometric program keeps the sinks at their minimum of two units per side.
 
-No sample of the sweep exceeds 66.5 dB, so the geometric program bounds the gain at 63 dB, and the OTA has 63.4 dB at the typical corner. The finite-gain error is then about 0.8% instead of the budgeted 0.4%. A 70 dB OTA needs a PMOS unit in weak inversion (for example W = 32 um, L = 1 um at 5 uA, with a VDS,sat near 0.1 V), which belongs to the bias block, or gain-boosted PMOS cascodes.
+No sample of the sweep exceeds 66.5 dB, so the geometric program bounds the gain at 63 dB, and the OTA has 63.8 dB at the typical corner (the check of the rounded sizes in the sizing summary). The finite-gain error is then about 0.8% instead of the budgeted 0.4%. A 70 dB OTA needs a PMOS unit in weak inversion (for example W = 32 um, L = 1 um at 5 uA, with a VDS,sat near 0.1 V), which belongs to the bias block, or gain-boosted PMOS cascodes.
