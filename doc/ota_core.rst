@@ -106,11 +106,11 @@ The figures below are schematic figures from the whole ``signoff run signoff/ste
 =================  =============================================  =========  ======  =======  ======  ======
 Figure             Loop                                           Crossover  tt      ss_cold  ss_hot  ff_hot
 =================  =============================================  =========  ======  =======  ======  ======
-pm_deg             differential, PH2                              1.74 MHz   88.4    89.3     87.3    87.3
-pm_az_deg          differential, PH1 autozero through S1          5.26 MHz   82.3    82.5     77.2    79.0
-pm_cm_deg          output common mode with the CMFB, PH2          5.62 MHz   85.2    85.2     85.9    85.6
-pm_icm_deg         summing-node common mode with the ICMFB, PH2   0.73 MHz   88.1    88.2     88.0    87.8
-pm_icm_az_deg      ICMFB amplifier in autozero, PH1               1.34 MHz   70.0    98.3     82.8    63.5
+pm_deg             differential, PH2                              1.78 MHz   88.2    89.1     87.1    87.0
+pm_az_deg          differential, PH1 autozero through S1          5.37 MHz   81.8    82.1     76.6    78.4
+pm_cm_deg          output common mode with the CMFB, PH2          5.61 MHz   85.2    85.2     85.9    85.6
+pm_icm_deg         summing-node common mode with the ICMFB, PH2   0.73 MHz   88.1    88.2     88.0    87.9
+pm_icm_az_deg      ICMFB amplifier in autozero, PH1               1.34 MHz   70.1    98.3     82.8    63.5
 =================  =============================================  =========  ======  =======  ======  ======
 
 With the first switches, a 1 um NMOS and a 2 um PMOS, the same deck run outside sign-off with the kit's corner model files gave an autozero margin of 49.9 degrees at ss_hot and 21.6 degrees at ss_cold, and 51.3 degrees for the PH2 loop at ss_cold. Their resistance at VDD / 2 was 15 kOhm at ss_hot and 313 kOhm at ss_cold, and with the 6.2 pF of the summing node it put a pole inside the loop. The PH1 crossover cannot be lowered below 2.9 times the 0.81 MHz that PH2 settling needs, so the switches were widened rather than the OTA changed.
@@ -120,4 +120,4 @@ The CMC and ICMFB input nets are reached by the bench as xa.cmc, xa.xicmfb.inv a
 Figures at tt
 -------------
 
-The whole ``signoff run signoff/stelric.toml`` gives, on the schematic at tt, a conversion error of -1.73% at dC = +200 fF, a settling error of 0.028%, a summing-node common-mode shift of 0.03 mV at the sampling edge, an input-referred noise of 0.26 fF and an active power of 0.170 mW for the whole front end. Under its ten mismatch samples the conversion error lies between -2.59% and -1.51%.
+The whole ``signoff run signoff/stelric.toml`` gives, on the schematic at tt, a conversion error of -1.67% at dC = +200 fF, a settling error of 0.028%, a summing-node common-mode shift of 0.03 mV at the sampling edge, an input-referred noise of 0.27 fF and an active power of 0.171 mW for the whole front end. Under its ten mismatch samples the conversion error lies between -2.49% and -1.46%.

@@ -37,24 +37,24 @@ do not exist yet. The worst corner is the one nearest its limit.
 
 | Figure | Limit | tt | Worst, corner |
 |---|---|---|---|
-| Conversion error at dC = +200 fF | within ±3% | -1.73% | -2.65%, ss_hot |
-| Conversion error under mismatch, 10 samples at tt | within ±3% | -1.51 to -2.59% | |
-| Settling error at the sampling edge | at most 0.1% | 0.028% | 0.084%, ss_hot |
-| Input-referred noise per sample (estimate from .noise plus kT/C) | at most 0.5 fF | 0.26 fF | 0.32 fF, ss_hot |
-| Phase margin, charge transfer | at least 60° | 88.4° | 87.3°, ff_hot |
-| Phase margin, autozero | at least 60° | 82.3° | 77.2°, ss_hot |
+| Conversion error at dC = +200 fF | within ±3% | -1.67% | -2.64%, ss_hot |
+| Conversion error under mismatch, 10 samples at tt | within ±3% | -1.46 to -2.49% | |
+| Settling error at the sampling edge | at most 0.1% | 0.028% | 0.085%, ss_hot |
+| Input-referred noise per sample (estimate from .noise plus kT/C) | at most 0.5 fF | 0.27 fF | 0.33 fF, ss_hot |
+| Phase margin, charge transfer | at least 60° | 88.2° | 87.0°, ff_hot |
+| Phase margin, autozero | at least 60° | 81.8° | 76.6°, ss_hot |
 | Phase margin, common-mode loop | at least 60° | 85.2° | 85.2°, ss_cold |
-| Phase margin, input common-mode loop | at least 60° | 88.1° | 87.8°, ff_hot |
+| Phase margin, input common-mode loop | at least 60° | 88.1° | 87.9°, ff_hot |
 | Summing-node common-mode shift | within ±1 mV | 0.03 mV | 0.21 mV, ff_hot |
 | Reference start-up to 1% | at most 5 us | 0.64 us | 0.84 us, ss_cold |
 | Wake-up, PD falling to the first valid sample | at most 20 us | 14.9 us | 14.9 us, every corner |
-| Error of the first valid sample | at most 0.1% | 0.0001% | 0.042%, ss_hot |
+| Error of the first valid sample | at most 0.1% | 0.0001% | 0.032%, ss_hot |
 | Samples flagged valid that are wrong (supply ramp, PD entry at a sampling edge) | 0 | 0 | 0, every corner |
 | Supply at which BRDY rises on a 1 ms ramp | 1.45 to 1.6 V | 1.50 V | 1.57 V, ss_hot |
 | Supply at which VALID first rises on the same ramp | 1.45 to 1.62 V | 1.51 V | 1.59 V, ss_hot |
-| Power-down current (VDD, VCM and VEX) | at most 2 uA | 0.0004 uA | 0.36 uA, ff_hot |
+| Power-down current (VDD, VCM and VEX) | at most 2 uA | 0.0004 uA | 0.37 uA, ff_hot |
 | Active power at 200 kS/s | at most 1 mW | 0.17 mW | |
-| Offset after CDS, 3σ of 20 samples (stretch) | within ±2 fF | 0.67 fF | |
+| Offset after CDS, 3σ of 20 samples (stretch) | within ±2 fF | 0.68 fF | |
 
 The model's agreement and linearity, the sequencer's own bench, reset test and flow, and the layout of
 ota_core are not built yet. signoff/pending lists them, with every other open item.

@@ -8,6 +8,6 @@ measured 15 kohm at ss_hot and 313 kohm at ss_cold, and in the autozero loop it 
 the OTA output and 7.5 pF, which adds a pole near the loop's crossover.
 
 Fix: S1 and S2 are lvt gates of a 4 um NMOS and an 8 um PMOS (2.6 kohm at ss_cold). With them
-`signoff sim signoff/stelric.toml stability` gives an autozero margin of 82.3 degrees at tt,
-82.5 at ss_cold and 77.2 at ss_hot on the schematic. The stability bench's copies of S1 and
+the whole `signoff run signoff/stelric.toml` gives an autozero margin of 81.8 degrees at tt,
+82.1 at ss_cold and 76.6 at ss_hot on the schematic. The stability bench's copies of S1 and
 S2 have the same sizes as the switch block.
