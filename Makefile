@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 .PHONY: all setup schematics netlist main test signoff clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # packages from the distribution and from the python index, once per build folder
 setup: build/setup.done
@@ -32,7 +32,7 @@ build/xschem/%.spice: analog/%.sch
 	    -o $(CURDIR)/build/xschem -N $*.spice $(CURDIR)/$<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
--include rtl/rules.mk sizing/rules.mk
+-include rtl/rules.mk sizing/rules.mk layout/rules.mk
 
 main: setup all
 	signoff sim $(CONFIG) conversion --corner tt

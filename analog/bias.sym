@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 340 100 340 {}
-L 4 -100 -20 -100 340 {}
-L 4 100 -20 100 340 {}
+L 4 -100 420 100 420 {}
+L 4 -100 -20 -100 420 {}
+L 4 100 -20 100 420 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 4 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -36,5 +36,11 @@ T {VCP} -95 234 0 0 0.2 0.2 {}
 B 5 -122.5 277.5 -117.5 282.5 {name=BRDY dir=out}
 L 4 -120 280 -100 280 {}
 T {BRDY} -95 274 0 0 0.2 0.2 {}
-T {@symname} -40 345 0 0 0.25 0.25 {}
+B 5 -122.5 317.5 -117.5 322.5 {name=VNS dir=out}
+L 4 -120 320 -100 320 {}
+T {VNS} -95 314 0 0 0.2 0.2 {}
+B 5 -122.5 357.5 -117.5 362.5 {name=VPS dir=out}
+L 4 -120 360 -100 360 {}
+T {VPS} -95 354 0 0 0.2 0.2 {}
+T {@symname} -40 425 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

@@ -41,7 +41,3 @@ device MHN1 nfet_01v8_lvt {D OUTN G HOLD S VCM B VSS} {W 1 L 0.15 nf 1} {output 
 device MHN2 pfet_01v8_lvt {D OUTN G HOLDB S VCM B VDD} {W 2 L 0.35 nf 1} {output to vcm in hold}
 device MHC nfet_01v8 {D CMC G HOLD S VBN B VSS} {W 0.42 L 0.15 nf 1} {cmc to vbn in hold}
 
-wire TOPP 2f
-wire TOPN 2f
-wire BOTP 2f
-wire BOTN 2f

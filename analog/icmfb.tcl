@@ -33,15 +33,8 @@ device M6 pfet_01v8_lvt {D TOP G VBP S VDD B VDD} {W 24 L 1 nf 3} {second stage,
 device MC6 pfet_01v8_lvt {D ICM G VCP S TOP B VDD} {W 24 L 0.5 nf 3} {load cascode, 3 units}
 # compensation, slower in autozero
 device CC cap_mim_m3_1 {c0 STGC c1 ICM} {W 14 L 14 MF 1} {miller, about 0.4 pF}
-device CA cap_mim_m3_1 {c0 STGC c1 SLOW} {W 36 L 36 MF 1} {extra miller in autozero, 2.6 pF}
+device CA1 cap_mim_m3_1 {c0 STGC c1 SLOW} {W 25.4 L 25.4 MF 1} {half the extra miller in autozero, under the 30 um generator limit}
+device CA2 cap_mim_m3_1 {c0 STGC c1 SLOW} {W 25.4 L 25.4 MF 1} {other half, 2.6 pF together}
 device MSN nfet_01v8_lvt {D SLOW G P1E S ICM B VSS} {W 0.42 L 0.15 nf 1} {extra miller in autozero}
 device MSP pfet_01v8_lvt {D SLOW G P1EB S ICM B VDD} {W 0.84 L 0.35 nf 1} {extra miller in autozero}
 
-wire INV 3f
-wire SRC 3f
-wire MIR 3f
-wire STGC 5f
-wire MIRC 3f
-wire MID 2f
-wire TOP 3f
-wire SLOW 5f

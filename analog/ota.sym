@@ -42,11 +42,11 @@ T {VBN} -95 314 0 0 0.2 0.2 {}
 B 5 -122.5 357.5 -117.5 362.5 {name=VBP dir=in}
 L 4 -120 360 -100 360 {}
 T {VBP} -95 354 0 0 0.2 0.2 {}
-B 5 -122.5 397.5 -117.5 402.5 {name=VCN dir=in}
+B 5 -122.5 397.5 -117.5 402.5 {name=VNS dir=in}
 L 4 -120 400 -100 400 {}
-T {VCN} -95 394 0 0 0.2 0.2 {}
-B 5 -122.5 437.5 -117.5 442.5 {name=VCP dir=in}
+T {VNS} -95 394 0 0 0.2 0.2 {}
+B 5 -122.5 437.5 -117.5 442.5 {name=VPS dir=in}
 L 4 -120 440 -100 440 {}
-T {VCP} -95 434 0 0 0.2 0.2 {}
+T {VPS} -95 434 0 0 0.2 0.2 {}
 T {@symname} -40 505 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

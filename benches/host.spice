@@ -29,5 +29,5 @@ vrep rep 0 pwl(0 0 40u 4)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(vdd) v(vexs) v(vcms) v(ph1e) v(ph2) v(outp) v(outn) v(xfe.inp) v(xfe.inn) v(valid) v(rep) i(vvdd) i(vvex) i(vvcm) i(vrep)
+wrdata wave.txt v(vdd) v(vexs) v(vcms) v(ph1e) v(ph2) v(outp) v(outn) v(xfe.inp) v(xfe.inn) v(xfe.xdut.xana.icm) v(valid) v(rep) i(vvdd) i(vvex) i(vvcm) i(vrep)
 .endc

@@ -75,7 +75,8 @@ def at(data, name, time):
 
 
 def crossings(data, name, level, direction):
-    """Times where a column crosses a level, rising (+1) or falling (-1), linearly interpolated."""
+    """Times where a column crosses a level, rising (+1) or falling (-1), linearly interpolated. The level
+    may be a number or an array on the run's time points."""
     scale, wave = data["time"], column(data, name) - level
     found = []
     for index in np.nonzero((wave[:-1] * direction < 0) & (wave[1:] * direction >= 0))[0]:
@@ -95,12 +96,23 @@ def mean(data, name, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start))
 
 
-def samples(data):
+def extremes(data, name, start, stop):
+    """Lowest and highest level of a column over a window, on the simulator's own points and its ends."""
+    scale = data["time"]
+    if not scale[0] <= start < stop <= scale[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s of {name} lies outside the run")
+    inside = (scale > start) & (scale < stop)
+    values = np.concatenate((column(data, name)[inside], [at(data, name, start), at(data, name, stop)]))
+    return float(np.min(values)), float(np.max(values))
+
+
+def samples(data, follow_supply=False):
     """(time, differential output, valid flag) at each falling edge of ph2, where the host samples.
-    Logic levels are judged against half the supply at that moment, which may still be ramping."""
+    The valid flag is judged against half the supply at that moment, which may still be ramping. The edges
+    are found at half the final supply, or with follow_supply at half the supply of each moment."""
     taken = []
-    final_half = at(data, "v(vdd)", data["time"][-1]) / 2
-    for edge in crossings(data, "v(ph2)", final_half, -1):
+    level = column(data, "v(vdd)") / 2 if follow_supply else at(data, "v(vdd)", data["time"][-1]) / 2
+    for edge in crossings(data, "v(ph2)", level, -1):
         half = at(data, "v(vdd)", edge) / 2
         taken.append((edge, at(data, "v(outp)", edge) - at(data, "v(outn)", edge),
                       at(data, "v(valid)", edge) > half))
@@ -117,8 +129,36 @@ def replica_capacitance(data):
     return -mean(data, "i(vrep)", start, stop) * (stop - start) / swing
 
 
+def droop_fit(data, start, stop):
+    """Straight line through the differential output over a window, as (slope, value at the window's end)."""
+    scale = data["time"]
+    inside = (scale >= start) & (scale <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than three points between {start:g} and {stop:g} s to fit the droop")
+    vdiff = column(data, "v(outp)")[inside] - column(data, "v(outn)")[inside]
+    slope, end_value = np.polyfit(scale[inside] - stop, vdiff, 1)
+    return float(slope), float(end_value)
+
+
+def settling(data, rise, width, fall, guard=20e-9, fit=4e-6):
+    """Settling error and droop in the long last ph2, which starts at rise and falls at fall. The early value
+    is read where the measured period would have sampled and the settled value at the end of the long ph2,
+    both a guard time ahead of their edge, so neither carries an edge's feedthrough. The leakage droop is
+    fitted as a line over the last microseconds and taken out by extrapolating back to the early time."""
+    early_time, end_time = rise + width - guard, fall - guard
+    if end_time - fit <= early_time:
+        raise MeasureError("the long ph2 leaves no room to fit its droop after the settling time")
+    slope, end_value = droop_fit(data, end_time - fit, end_time)
+    settled = end_value + slope * (early_time - end_time)
+    if settled == 0:
+        raise MeasureError("the settled output is zero")
+    early = at(data, "v(outp)", early_time) - at(data, "v(outn)", early_time)
+    return {"settle_error_pct": abs(early / settled - 1) * 100, "droop_pct": (1 - end_value / settled) * 100}
+
+
 def conversion(data, dc, vex, period):
-    """Conversion error, settling error, summing-node common-mode shift and active power."""
+    """Conversion error, settling error and droop, summing-node common-mode shift, the range of the input
+    common-mode feedback's output in the measured ph2, and active power."""
     taken = samples(data)
     valid = [sample for sample in taken[:-1] if sample[2]]
     if len(valid) < 3:
@@ -131,17 +171,20 @@ def conversion(data, dc, vex, period):
         raise MeasureError("no single ph1e falling edge in the measured period")
     common = [(at(data, "v(xfe.inp)", moment) + at(data, "v(xfe.inn)", moment)) / 2 for moment in (ph1e_fall[0] - 10e-9, time)]
     rises = crossings(data, "v(ph2)", half, 1)
-    width = time - max([rise for rise in rises if rise < time], default=-math.inf)
-    edge_time = rises[-1] + width
-    if not width < period or edge_time >= taken[-1][0]:
+    measured_rise = max([rise for rise in rises if rise < time], default=-math.inf)
+    width = time - measured_rise
+    if not width < period or rises[-1] + width >= taken[-1][0]:
         raise MeasureError("the last ph2 is no longer than the measured one")
-    early = at(data, "v(outp)", edge_time) - at(data, "v(outn)", edge_time)
+    icm_low, icm_high = extremes(data, "v(xfe.xdut.xana.icm)", measured_rise, time)
     power = sum(-mean(data, f"i({source})", time - period, time) * at(data, f"v({node})", time)
                 for source, node in (("vvdd", "vdd"), ("vvex", "vexs"), ("vvcm", "vcms")))
     return {
         "gain_error_pct": (vdiff / (2 * dc * vex / cf) - 1) * 100,
-        "settle_error_pct": abs(early / taken[-1][1] - 1) * 100,
+        **settling(data, rises[-1], width, taken[-1][0]),
         "xcm_shift_mv": (common[1] - common[0]) * 1000,
+        "icm_min_v": icm_low,
+        "icm_max_v": icm_high,
+        "icm_headroom_v": at(data, "v(vdd)", time) - icm_high,
         "active_mw": power * 1000,
         "cf_ff": cf * 1e15,
     }
@@ -154,17 +197,21 @@ def offset(data, vex):
     return {"offset_ff": valid[2][1] * replica_capacitance(data) / (2 * vex) * 1e15}
 
 
-def noise(data, vex, summing_capacitance):
+def noise(data, vex):
     """Input-referred noise per sample from the integrated .noise results of each phase: the charge-transfer
     noise at the output, the noise frozen on the summing nodes when S1 opens, which reaches the output
-    multiplied by the summing node's capacitance over Cf, and the kT/C noise frozen on the feedback plates."""
-    parts = {name: column(data, name)[0] for name in ("transfer_v2", "summing_v2", "plate_v2", "cf")}
+    through the noise gain (Csum + Cf) / Cf measured in the same run, and the kT/C noise frozen on the
+    feedback plates."""
+    parts = {name: column(data, name)[0] for name in ("transfer_v2", "summing_v2", "plate_v2", "cf", "noise_gain")}
     if min(parts.values()) <= 0:
-        raise MeasureError("a noise power or the feedback capacitance is not positive")
-    gain = (summing_capacitance + parts["cf"]) / parts["cf"]
+        raise MeasureError("a noise power, the feedback capacitance or the noise gain is not positive")
+    gain = parts["noise_gain"]
+    if gain <= 1:
+        raise MeasureError(f"a noise gain of {gain:g} leaves no capacitance on the summing node")
     total = math.sqrt(parts["transfer_v2"] + parts["summing_v2"] * gain**2 + parts["plate_v2"])
     return {"noise_ff": total * parts["cf"] / (2 * vex) * 1e15, "transfer_mv": math.sqrt(parts["transfer_v2"]) * 1e3,
-            "frozen_mv": math.sqrt(parts["summing_v2"]) * gain * 1e3, "plate_mv": math.sqrt(parts["plate_v2"]) * 1e3}
+            "frozen_mv": math.sqrt(parts["summing_v2"]) * gain * 1e3, "plate_mv": math.sqrt(parts["plate_v2"]) * 1e3,
+            "noise_gain": gain, "csum_pf": (gain - 1) * parts["cf"] * 1e12}
 
 
 def middlebrook(voltage_ratio, returned_current):
@@ -261,10 +308,34 @@ def ramp(data, after=50e-6):
     return figures
 
 
-def wakeup(data, later=3, limit_pct=0.1):
-    """For each fall of pd, the time to the first sampling edge flagged valid and that sample's error against
-    the sample a few periods later. Over the whole run, the samples flagged valid whose output is off the
-    last sample of the run, which is long settled, by more than the limit."""
+def edge_distances(data, wakes):
+    """For each wake, a fall of pd and its first valid sample, the rise of bias ready that the sequencer
+    counts from, the last before that sample: its delay after the fall, the time to it from the ph1 rising
+    edge before it and from it to the next, and how many times bias ready rose in between."""
+    half = at(data, "v(vdd)", data["time"][-1]) / 2
+    ready = crossings(data, "v(xfe.xdut.brdy)", half, 1)
+    edges = crossings(data, "v(ph1)", half, 1)
+    delays, after, before, counts = [], [], [], []
+    for fall, sample in wakes:
+        rises = [time for time in ready if fall < time < sample]
+        if not rises:
+            raise MeasureError(f"bias ready does not rise between pd falling at {fall:g} s and the first valid sample")
+        previous = [edge for edge in edges if edge <= rises[-1]]
+        following = [edge for edge in edges if edge > rises[-1]]
+        if not previous or not following:
+            raise MeasureError(f"bias ready rises at {rises[-1]:g} s without a ph1 rising edge on each side")
+        delays.append(rises[-1] - fall)
+        after.append(rises[-1] - previous[-1])
+        before.append(following[0] - rises[-1])
+        counts.append(len(rises))
+    return delays, after, before, counts
+
+
+def wakeup(data, settled_periods=10, limit_pct=0.1):
+    """For each fall of pd, the time to the first sampling edge flagged valid and that sample's error
+    against the last sample of the run, which must have settled to a fiftieth of the limit. Over the whole run, the samples flagged valid
+    whose output is off that sample by more than the limit. The delays of bias ready, its distances to the
+    ph1 rising edges and the number of its rises in a wake show which phases against ph1 the run has met."""
     taken = samples(data)
     final_half = at(data, "v(vdd)", data["time"][-1]) / 2
     falls = crossings(data, "v(pd)", final_half, -1)
@@ -272,17 +343,45 @@ def wakeup(data, later=3, limit_pct=0.1):
         raise MeasureError("pd never falls")
     if not taken or not taken[-1][2]:
         raise MeasureError("the last sample of the run is not flagged valid, so nothing settled to compare with")
-    times, errors = [], []
+    settled = taken[-1][1]
+    if settled == 0:
+        raise MeasureError("the settled output is zero")
+    times, errors, wakes = [], [], []
     for fall in falls:
         after = [sample for sample in taken if sample[0] > fall]
         first = next((index for index, sample in enumerate(after) if sample[2]), None)
-        if first is None or first + later >= len(after) or not all(sample[2] for sample in after[first:first + later + 1]):
-            raise MeasureError(f"after pd falls at {fall:g} s, no valid sample has {later} valid periods after it")
+        if first is None:
+            raise MeasureError(f"after pd falls at {fall:g} s, no sample is flagged valid")
         times.append((after[first][0] - fall) * 1e6)
-        errors.append(abs(after[first][1] / after[first + later][1] - 1) * 100)
-    settled = taken[-1][1]
+        errors.append(abs(after[first][1] / settled - 1) * 100)
+        wakes.append((fall, after[first][0]))
+    last = [sample for sample in taken if sample[0] > falls[-1]]
+    first = next(index for index, sample in enumerate(last) if sample[2])
+    if len(last) - first <= settled_periods or not all(sample[2] for sample in last[first:]):
+        raise MeasureError(f"the run does not end with {settled_periods} valid periods after the last wake")
+    if abs(taken[-2][1] / settled - 1) * 100 > limit_pct / 50:
+        raise MeasureError("the output still drifts over the last period of the run, so it is no settled reference")
     wrong = sum(abs(vdiff / settled - 1) * 100 > limit_pct for _, vdiff, flag in taken if flag)
-    return {"valid_us": max(times), "valid_error_pct": max(errors), "wake_wrong_valid": wrong, "wakes": len(falls)}
+    delays, after_edge, before_edge, counts = edge_distances(data, wakes)
+    return {"valid_us": max(times), "valid_error_pct": max(errors), "wake_wrong_valid": wrong, "wakes": len(falls),
+            "brdy_min_us": min(delays) * 1e6, "brdy_max_us": max(delays) * 1e6, "brdy_rises": max(counts),
+            "brdy_after_edge_ns": min(after_edge) * 1e9, "brdy_before_edge_ns": min(before_edge) * 1e9}
+
+
+def supplyramp(data, limit_pct=0.1):
+    """Samples flagged valid while the supply ramps with pd low, against the last sample of the run, which
+    is long settled: how many are off it by more than the limit, the worst error among them, how many are
+    flagged valid, and the supply at the first that is."""
+    taken = samples(data, follow_supply=True)
+    if not taken or not taken[-1][2]:
+        raise MeasureError("the last sample of the run is not flagged valid, so nothing settled to compare with")
+    settled = taken[-1][1]
+    if settled == 0:
+        raise MeasureError("the settled output is zero")
+    flagged = [(time, vdiff) for time, vdiff, flag in taken if flag]
+    errors = [abs(vdiff / settled - 1) * 100 for _, vdiff in flagged]
+    return {"ramp_wrong_valid": sum(error > limit_pct for error in errors), "ramp_error_pct": max(errors),
+            "ramp_valid_vdd_v": at(data, "v(vdd)", flagged[0][0]), "ramp_valid_count": len(flagged)}
 
 
 def main(arguments):
@@ -300,9 +399,11 @@ def main(arguments):
     elif kind == "ramp":
         figures = ramp(data)
     elif kind == "noise":
-        figures = noise(data, numbers["vex"], numbers["csum"])
+        figures = noise(data, numbers["vex"])
     elif kind == "wakeup":
         figures = wakeup(data)
+    elif kind == "supplyramp":
+        figures = supplyramp(data)
     else:
         raise MeasureError(f"no figures of kind {kind}")
     for name, value in figures.items():

@@ -20,10 +20,10 @@ rhi2 his hi2 100
 rlo1 los lo1 100
 rlo2 los lo2 100
 
-xbias vdd 0 pd vbn vbp vcn vcp brdy bias
+xbias vdd 0 pd vbn vbp vcn vcp brdy vns vps bias
 
 * charge transfer (PH2): differential, common-mode and icmfb loops
-xa vdd 0 gpa gna outpa outna icma vcm vbn vbp vcn vcp lo1 hi1 lo1 hi1 hi1 lo1 lo1 hi1 ota_core
+xa vdd 0 gpa gna outpa outna icma vcm vbn vbp vcn vcp vns vps lo1 hi1 lo1 hi1 hi1 lo1 lo1 hi1 ota_core
 csa_p xpa vex 2p
 csa_n xna vex 2p
 xra_p xpa 0 sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46 MF=1
@@ -46,7 +46,7 @@ cla_p outpa 0 1.1p
 cla_n outna 0 1.1p
 
 * autozero (PH1): differential loop through S1
-xb vdd 0 gpb gnb outpb outnb icmb vcm vbn vbp vcn vcp hi2 lo2 hi2 lo2 lo2 hi2 lo2 hi2 ota_core
+xb vdd 0 gpb gnb outpb outnb icmb vcm vbn vbp vcn vcp vns vps hi2 lo2 hi2 lo2 lo2 hi2 lo2 hi2 ota_core
 csb_p xpb 0 2p
 csb_n xnb 0 2p
 xrb_p xpb vex sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46 MF=1
@@ -77,7 +77,7 @@ lfa_on outna vcm 1e12
 lfa_xp xpa outna 1e12
 lfa_xn xna outpa 1e12
 lfa_cmc xa.cmc vbn 1e12
-lfa_inv xa.xicmfb.inv icma 1e15
+lfa_inv xa.xicmfb_inv icma 1e15
 lfb_op outpb vcm 1e12
 lfb_on outnb vcm 1e12
 lfb_cmc xb.cmc vbn 1e12
@@ -97,7 +97,7 @@ iji 0 icmba dc 0 ac 0
 ijo_p 0 outpa dc 0 ac 0
 ijo_n 0 outna dc 0 ac 0
 ijc 0 xa.cmc dc 0 ac 0
-ijz 0 xb.xicmfb.inv dc 0 ac 0
+ijz 0 xb.xicmfb_inv dc 0 ac 0
 ijm 0 icmb dc 0 ac 0
 
 .control
@@ -167,8 +167,8 @@ let tvi = -{$volts}.v(icma)/{$volts}.v(icmba)
 let iai = -{$amps}.i(vji)
 let cm_back = {$outcm}.v(xa.cmc)/(({$outcm}.v(outpa)+{$outcm}.v(outna))/2)
 let cm_forward = (({$cmc}.v(outpa)+{$cmc}.v(outna))/2)/{$cmc}.v(xa.cmc)
-let az_forward = {$azin}.v(icmb)/{$azin}.v(xb.xicmfb.inv)
-let az_back = v(xb.xicmfb.inv)/v(icmb)
+let az_forward = {$azin}.v(icmb)/{$azin}.v(xb.xicmfb_inv)
+let az_back = v(xb.xicmfb_inv)/v(icmb)
 set wr_singlescale
 set wr_vecnames
 wrdata loops.txt tva iaa tvb iab tvi iai cm_back cm_forward az_forward az_back

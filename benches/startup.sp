@@ -7,7 +7,7 @@ RSUP supply vdd 1
 VPD pdsource 0 pwl(0 0 50n {vdd} 1u {vdd} 1.002u 0)
 RPD pdsource pd 100
 
-xdut vdd 0 pd vbn vbp vcn vcp brdy bias
+xdut vdd 0 pd vbn vbp vcn vcp brdy vns vps bias
 
 * gate loads of the bias lines, 1.8 pf on vbn and vbp and 1 pf on the cascode gates
 XCBN vbn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1

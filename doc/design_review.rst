@@ -75,3 +75,95 @@ own rows). No limit was eased for any finding.
        PH2 in the same run.
      - Rows settling and wake_error; the known-answer tests of the settling measurement
        (tests/test_measure.py).
+   * - At ss_hot with dC = ±250 fF the outputs reach 0.36 and 1.24 V, the cascodes lose their
+       headroom, the OTA's gain falls from 64.8 dB at zero output to 34 dB, and the conversion
+       error reaches -5.0% with a bow of 1.4% of full scale.
+     - fatal
+     - Every cascode gate is driven by a booster of its own, which holds the sinks at VNS and
+       the fold nodes at VPS, two references of the bias block's resistor string. The sizing
+       fits and bounds the gain at full scale at ss_hot.
+     - Project rows conversion_full_pos and conversion_full_neg (dC = +250 and -250 fF,
+       within ±3% at every corner).
+   * - Ten mismatch samples at ss_hot put the conversion error between -2.23% and -3.38%,
+       because the OTA's gain spreads where its devices are near the edge of saturation.
+     - serious
+     - The boosted cascodes of the finding above, which give 70 dB at full scale at ss_hot
+       in the sizing check.
+     - Project rows conversion_mismatch_hot (dC = +200 fF) and conversion_full_mismatch_hot
+       (dC = +250 fF), ten fixed-seed samples at ss_hot each.
+   * - The supply detector's trip is set by small devices in weak inversion. In ten mismatch
+       samples of the 1 ms ramp at ss_hot BRDY rises between 1.415 and 1.581 V in eight and
+       never in two.
+     - fatal
+     - The detector compares a base-emitter voltage with a base-emitter voltage plus a PTAT
+       drop, on a divider of the supply, so its trip is a scaled bandgap set by resistor
+       ratios and large devices.
+     - Project rows brdy_level_mismatch and valid_level_mismatch (ten samples at ff_hot and
+       ss_cold, where the trip is lowest and highest, each within 1.5 to 1.6 V and 1.5 to
+       1.62 V).
+   * - The settling figure reads the output at the sampling edge, which carries the edge's
+       feedthrough (about 0.03%), against the end of a longer PH2, which carries leakage
+       droop (0.053% at ss_hot), so an output up to 0.18% short reads under 0.1%.
+     - serious
+     - Both values are read 20 ns before their edge, and the droop is fitted over the end of
+       the long PH2, removed, and printed as droop_pct.
+     - Row settling; the known-answer test with an edge step and a droop
+       (tests/test_measure.py).
+   * - The noise estimate took a fixed summing-node capacitance (5 to 10% low), the noise
+       bench held PH2 at 1.8 V at every corner, the wake-up error was judged against a
+       sample that still drifts, the ICMFB's autozero margin gated nothing, and five
+       deliberate changes to the measurement script passed every test.
+     - minor
+     - The noise gain is measured in the noise run, every phase level follows the corner's
+       supply, each wake is judged against the last, settled sample of the run, the ICMFB
+       autozero margin has a row, and each surviving change has a test case.
+     - Rows noise and wake_error; project row stability_icmfb_autozero (at least 60
+       degrees); tests/test_measure.py.
+   * - A cascode can read as saturated and still have lost most of its gain. At ss_hot a
+       PMOS cascode left 0.158 V has a gm·ro of 8, so a saturation-margin bound leaves a 2.2%
+       finite-gain error at full scale.
+     - fatal
+     - The sizing fits and bounds the small-signal gain at ±full scale at ss_hot (at least
+       63 dB), and the boosters keep it there with the cascodes below saturation. The margin
+       vds - vdsat at full scale is reported, not bounded.
+     - Project rows conversion_full_pos and conversion_full_neg at every corner; the sizing
+       summary.
+   * - The bias block sets the OTA's voltages with replicas at another current density, and
+       the sizing sweep used the nominal 5 uA where ss_hot runs 1.68 times higher.
+     - fatal
+     - The boosters hold the sinks and fold nodes at resistor drops of the unit current,
+       which follow the corner, and the sizing sweep runs on the bias block's own schematic
+       at tt and at ss_hot. Startup, ramp and sleep were run again.
+     - Project rows conversion_full_pos and conversion_full_neg; rows startup and sleep;
+       project rows brdy_level and valid_level.
+   * - HOLD falls at the second PH1 rising edge after BRDY, so a third count would pass
+       20 us, and a wake-up bench that drops PD 10 ns from a PH1 edge never meets the worst
+       phase.
+     - serious
+     - The count stays at two edges. The wake-up bench times BRDY in the same run and places
+       four more PD falls so that BRDY rises 10 ns and 40 ns on either side of a PH1 edge.
+     - Rows wake_time and wake_error; project rows wake_phase_after and wake_phase_before
+       (the phase reached, within 40 ns of the edge) and brdy_once.
+   * - BRDY may rise at a supply where full scale no longer fits, and the ramp bench holds
+       only the bias block and the sequencer, so it cannot count a wrong sample.
+     - serious
+     - A whole-front-end ramp from 1.35 to 1.62 V at ±250 fF counts the samples flagged
+       valid with an error over 0.1%.
+     - Project row ramp_cases (ten samples at ff_hot, where the trip is lowest).
+   * - ICM falls to 0.155 V at ss_hot under mismatch, where the ICMFB's output device M5
+       has lost its saturation, and device operating points cannot be probed on an extracted
+       core.
+     - serious
+     - No change to the ICMFB. With the boosted OTA the lowest ICM at ss_hot is 0.236 V,
+       0.217 V in the worst of ten mismatch samples. ICM's range in PH2 is judged as a figure
+       of the conversion bench, which runs on the extracted core too.
+     - Project rows icmfb_low (at least 0.19 V, the VDS,sat of M5 at ss_hot with 50 mV to
+       spare) and icmfb_high (supply less ICM at least 0.53 V, for M6 and MC6).
+   * - The kit's MIM generator clamps a capacitor over 30 um a side without an error, and a
+       bench that probes or holds an inner net of the drawn core lands on a new, floating
+       node when extraction has renamed it.
+     - minor
+     - The ICMFB's 36 um CA is two units of 25.4 um in the schematic. CMC and the ICMFB
+       input are labelled in the drawn core's top cell, and the benches reach them as
+       xcore.cmc and xcore.xicmfb_inv.
+     - LVS of signoff/ota_core.toml; the stability and noise benches on the extracted core.

@@ -1,7 +1,7 @@
 OTA core
 ========
 
-ota_core is the amplifier of the charge amplifier. It contains a fully differential folded-cascode OTA (ota), a switched-capacitor common-mode feedback (cmfb) that sets the output common mode, and an input common-mode feedback (icmfb) that holds the summing-node common mode through the Cicm pair of the top level. The three blocks are xschem leaves typed out from analog/ota.tcl, analog/cmfb.tcl and analog/icmfb.tcl. netlist/ota_core.spice joins them by hand and carries the wire loads of the nets between them (TAIL 10 fF, CMC 8 fF). Every device is a kit device of at most 100 um total width, because the kit's models have no bin above that.
+ota_core is the amplifier of the charge amplifier. It contains a fully differential folded-cascode OTA (ota), a switched-capacitor common-mode feedback (cmfb) that sets the output common mode, and an input common-mode feedback (icmfb) that holds the summing-node common mode through the Cicm pair of the top level. The three blocks are xschem leaves typed out from analog/ota.tcl, analog/cmfb.tcl and analog/icmfb.tcl. netlist/ota_core.spice joins them by hand. The core is drawn (see Layout), so its schematic carries no wire-load estimates, and every bench that holds ota_core simulates its extracted netlist. Every device is a kit device of at most 100 um total width, because the kit's models have no bin above that.
 
 Ports
 -----
@@ -15,6 +15,7 @@ OUTP, OUTN             out        differential output, OUTP = +A (INP - INN)
 ICM                    out        drives the bottom plates of the two 0.4 pF Cicm
 VCM                    in         output common-mode reference, VDD / 2
 VBN, VBP, VCN, VCP     in         unit bias lines from the bias block
+VNS, VPS               in         booster references, the sinks' level above VSS and the fold nodes' below VDD
 P1, P1B, P1E, P1EB     in         HOLD-gated PH1 and PH1E with complements
 P2, P2B                in         HOLD-gated PH2 with complement
 HOLD, HOLDB            in         high during power-down and wake-up
@@ -23,19 +24,32 @@ HOLD, HOLDB            in         high during power-down and wake-up
 OTA
 ---
 
-The input pair is nfet_01v8_lvt in weak inversion, on a tail of NMOS bias units. Its drains fold into PMOS source units, and PMOS cascodes carry the rest of the source current down to the outputs. NMOS cascodes and sinks close the output branches. One sink unit per side takes VBN and one takes CMC, so the common-mode loop acts on half of the sink current. Every current is set by a count of units matched to the bias lines (5 uA each), and the OTA draws 44 uA at the typical corner, a little under the 50 uA of its ten source units because the sources work close to saturation. The PMOS cascodes sit in their own n-wells tied to their sources, which gives the PMOS sources about 50 mV more drain voltage and the OTA about 1.5 dB more gain.
+The input pair is nfet_01v8_lvt in weak inversion, on a tail of NMOS bias units. Its drains fold into PMOS source units, and PMOS cascodes carry the rest of the source current down to the outputs. NMOS cascodes and sinks close the output branches. All four sink units take CMC, so the common-mode loop steers the whole sink current. Every current is set by a count of units matched to the bias lines (5 uA each at tt).
 
-=============  ==================  =========================  ================================
+Every cascode gate is driven by a booster of its own. The NMOS booster of each side is a pfet_01v8_lvt pair with an NMOS mirror load on half a PMOS unit. It compares the sink with VNS and drives the NMOS cascode's gate, so the sink is held at VNS (0.18 V at tt, 0.23 V at ss_hot) and the output resistance of the branch is the sink's times the cascode's gm·ro times the booster's gain. The PMOS booster is the mirror image, an nfet_01v8 pair with a PMOS mirror load on half an NMOS unit, which holds the fold node at VPS (0.14 V below VDD at tt, 0.19 V at ss_hot). VNS and VPS are drops of the unit current on resistors of the bias block, so they follow the overdrive of the units over the corners.
+
+The boosters are there because plain cascodes cannot keep their gain at full scale. At ss_hot with dC = ±250 fF the outputs reach VCM ± 0.45 V, which leaves 0.35 V to each rail for a source and a cascode, and at 125 C each device needs four to five thermal voltages before its output resistance recovers. With boosters a cascode left 0.1 V still multiplies the source's output resistance by the booster gain. The boosters' inputs are long narrow devices, so that their source sits a full VSD above the cascode gate they drive: the NMOS boosters use pfet_01v8_lvt 1/2, whose VSG exceeds the NMOS cascode's VGS by 0.2 V and more, and the PMOS boosters use standard-threshold nfet_01v8 4/2 against the PMOS cascode's lower VSG. The PMOS booster inputs are four times wider than the first cut, because at 1 um the four of them made 45% of the output noise.
+
+With the common-mode loop closed, the weaker output branch sets the differential gain (4 R1 R2 / (R1 + R2) for branch resistances R1 and R2), so every branch must hold its gain at full scale, and the sizing takes the full-scale gain with that loop closed.
+
+=============  ==================  =========================  ====================================
 Device         Kit device          Size (W / L in um, nf)     Reason
-=============  ==================  =========================  ================================
-MT             nfet_01v8_lvt       24 / 1, 6                  6 units, GP result
-M1, M2         nfet_01v8_lvt       96 / 1, 24                 24 fingers, GP result
-MP1, MP2       pfet_01v8_lvt       40 / 1, 5                  5 units, half the tail plus sink
-MPC1, MPC2     pfet_01v8_lvt       80 / 2, 10                 10 fingers, GP result, own well
-MNC1, MNC2     nfet_01v8_lvt       48 / 0.5, 12               12 fingers, GP result
-MN1, MN2       nfet_01v8_lvt       4 / 1, 1                   1 unit on VBN, GP result
-MN3, MN4       nfet_01v8_lvt       4 / 1, 1                   1 unit on CMC, GP result
-=============  ==================  =========================  ================================
+=============  ==================  =========================  ====================================
+MT             nfet_01v8_lvt       16 / 1, 4                  4 units, GP result
+M1, M2         nfet_01v8_lvt       32 / 1, 8                  8 fingers, GP result
+MP1, MP2       pfet_01v8_lvt       32 / 1, 4                  4 units, half the tail plus sink
+MPC1, MPC2     pfet_01v8_lvt       88 / 1, 11                 11 fingers, GP result, own well
+MNC1, MNC2     nfet_01v8_lvt       16 / 0.5, 4                4 fingers, GP result
+MN1 to MN4     nfet_01v8_lvt       4 / 1, 1                   1 unit each, all on CMC
+MBT1, MBT2     pfet_01v8_lvt       4 / 1, 1                   NMOS booster tail, half unit
+MBA, MBB       pfet_01v8_lvt       1 / 2, 1                   NMOS booster pair, headroom
+MBD, MBM       nfet_01v8_lvt       2 / 2, 1                   NMOS booster mirror
+MQT1, MQT2     nfet_01v8_lvt       2 / 1, 1                   PMOS booster tail, half unit
+MQA, MQB       nfet_01v8           4 / 2, 1                   PMOS booster pair, noise and headroom
+MQD, MQM       pfet_01v8_lvt       2 / 2, 1                   PMOS booster mirror
+=============  ==================  =========================  ====================================
+
+The switched-capacitor CMFB sets the output mean at VCM + (CMC - VBN), so the mean is off by the CMC offset that the sinks need to balance the sources. The PMOS sources work 0.2 V from VDD at ss_hot, close to their VDS,sat, and deliver less than their bias diode, so CMC sits about 22 mV below VBN at ss_hot and ff_hot, 8 mV at tt and 2 mV at ss_cold (scratch operating points with an ideal common-mode servo). Steering all four sink units halves that offset against steering two.
 
 CMFB
 ----
@@ -70,7 +84,7 @@ M5             nfet_01v8_lvt       24 / 2, 6                  second stage, 6 ti
 M6             pfet_01v8_lvt       24 / 1, 3                  second stage, 3 units
 MC6            pfet_01v8_lvt       24 / 0.5, 3                load cascode, 3 units
 CC             cap_mim_m3_1        14 x 14                    Miller, about 0.4 pF
-CA             cap_mim_m3_1        36 x 36                    extra Miller in autozero, 2.6 pF
+CA1, CA2       cap_mim_m3_1        25.4 x 25.4 each           extra Miller in autozero, 2.6 pF
 MSN, MSP       lvt                 0.42 / 0.15, 0.84 / 0.35   extra Miller in autozero
 =============  ==================  =========================  ===================================
 
@@ -79,22 +93,25 @@ Sizing
 
 The OTA is sized by statistical geometric programming (S. R. Chowdhury, S. Bhardwaj, J. Kitchen, Design Automation of CMOS Op-Amps Using Statistical Geometric Programming, sections II and III.A). ``make sizing`` runs the flow in sizing/ and writes the sizing summary, which lists every exponent and R\ :sup:`2`.
 
-The sweep draws 240 log-uniform samples (fixed seed) of five variables: the input pair fingers, the tail units, the sink units per side, and the finger counts of the PMOS and NMOS cascodes. Each source carries half the tail plus the sink units. Every sample runs on a copy of the xschem netlist of ota with these counts as parameters, with the CMFB cell held in one phase, in three parallel ngspice processes of one thread each. Each sample has two loops side by side. The PH2 loop has beta = 0.081 and 1.76 pF of effective load, and the PH1 loop is in unity gain into 7.5 pF through S1 as transistors of the sizes in the switch block. The bias lines come from ideal sources of the nominal unit bias, which is acceptable in this design tool and nowhere else. The sweep takes about three minutes.
+The sweep draws 240 log-uniform samples (fixed seed) of six variables: the input pair fingers, the tail units, the sink units per side, the finger counts of the PMOS and NMOS cascodes, and the length of R3 in the bias block, which sets the fold headroom VDD - VPS. The pair and the tail are even, so the pair fills a common-centroid quad and the tail splits between the halves. Each source carries half the tail plus the sink units. Every sample runs on copies of the xschem netlists of ota (counts as parameters) and bias (R3's length as a parameter), in three parallel ngspice processes of one thread each, at two corners. At tt each sample has two loops side by side, the PH2 loop with beta = 0.081 and 1.76 pF of effective load and the PH1 loop in unity gain into 7.5 pF through S1 as transistors of the switch block's sizes, with the CMFB held in one phase. At ss_hot a dc loop holds the outputs at ±0.452 V, full scale with Cf at cap_low, and the differential gain is taken there with the common-mode loop closed at every frequency by a servo on CMC, which is acceptable in this design tool and nowhere else. The bias lines come from the bias block's own schematic at both corners, so the ss_hot sweep carries the 1.68 times higher reference current of that corner. The sweep takes about three minutes.
 
-For DC gain, PH2 loop crossover, phase margin in each phase, PH2 output noise (10 kHz to 1 GHz) and OTA power, a monomial in the five variables is fitted by least squares in log space on the samples whose devices are all in saturation. R\ :sup:`2` on a held-out quarter of the samples is between 0.87 (PH1 phase margin) and 0.99. The geometric program minimises power under the bounds below, as a linear program in the logarithms solved with scipy, aiming 3% inside each bound. The whole-finger neighbours of the solution that the models put inside the bounds are simulated again in order of predicted power, and the first that meets every bound in simulation is kept. The cheapest neighbour, with four tail units, missed the gain bound (1351 against 1413) and the noise bound in simulation, so the second, with six, was kept.
+For the DC gain at tt, the gain at full scale at ss_hot, the PH2 loop crossover, the phase margin in each phase, the PH2 output noise (10 kHz to 1 GHz) and the OTA power, a monomial in the six variables is fitted by least squares in log space on every sample that ran. The sizing summary gives R\ :sup:`2`, the RMS error and the largest error of each fit on a held-out quarter of the samples. The full-scale gain is the hardest to fit, with a largest held-out error of over 100%, because it falls steeply once the fold headroom leaves the PMOS cascode in deep triode. Saturation is a reported figure and not a filter: the boosted cascodes are meant to work below saturation at full scale, and the smallest vds - vdsat of the stacked devices there is -26 mV for the kept sizes.
 
-=========================  ===========  =============  =============
-Figure (tt, 1.8 V)         Bound        Predicted      Simulated
-=========================  ===========  =============  =============
-DC gain                    >= 63 dB     64.0 dB        63.8 dB
-PH2 loop crossover         >= 1.0 MHz   1.88 MHz       1.82 MHz
-PH2 phase margin           >= 65 deg    87.5 deg       87.6 deg
-PH1 phase margin           >= 65 deg    80.4 deg       80.6 deg
-PH2 output noise           <= 0.42 mV   0.384 mV       0.388 mV
-OTA power                  minimised    81 uW          80 uW
-=========================  ===========  =============  =============
+The geometric program minimises power under the bounds below, as a linear program in the logarithms solved with scipy. Each bound is aimed inside by the largest held-out error of its fit. The whole-finger neighbours of the solution that the models put inside the bounds are simulated again at both corners in order of predicted power, and the first that meets every bound in simulation is kept. The noise bound is an allocation of the noise row, 0.7 mV of PH2 output noise at tt, which keeps the charge-transfer share near 0.19 fF. The figures are from the check of the rounded sizes in the sizing summary.
 
-The crossover bound is the settling budget (0.81 MHz) with margin. The noise bound keeps the PH2 share of the noise row below 0.13 fF. The gain bound is below the 70 dB of the budget, because with the PMOS source units 0.2 V from VDD no sample of the sweep exceeds 66.5 dB. The finite-gain error is about 0.8% instead of 0.4%.
+==================================  ===========  =============  =============
+Figure                              Bound        Predicted      Simulated
+==================================  ===========  =============  =============
+DC gain, tt                         >= 70 dB     85.4 dB        83.6 dB
+Gain at full scale, ss_hot          >= 63 dB     76.2 dB        70.4 dB
+PH2 loop crossover, tt              >= 1.0 MHz   1.42 MHz       1.44 MHz
+PH2 phase margin, tt                >= 65 deg    86.3 deg       86.9 deg
+PH1 phase margin, tt                >= 65 deg    78.6 deg       80.0 deg
+PH2 output noise, tt                <= 0.7 mV    0.647 mV       0.634 mV
+OTA power, tt                       minimised    83.5 uW        83.7 uW
+==================================  ===========  =============  =============
+
+The kept sizes are 8 input fingers, 4 tail units, 2 sink units per side, 11 PMOS and 4 NMOS cascode fingers, and R3 = 25 um, a fold headroom of 0.19 V at ss_hot. The crossover bound is the settling budget (0.81 MHz) with margin.
 
 Loop stability
 --------------
@@ -115,7 +132,30 @@ pm_icm_az_deg      ICMFB amplifier in autozero, PH1               1.34 MHz   70.
 
 With the first switches, a 1 um NMOS and a 2 um PMOS, the same deck run outside sign-off with the kit's corner model files gave an autozero margin of 49.9 degrees at ss_hot and 21.6 degrees at ss_cold, and 51.3 degrees for the PH2 loop at ss_cold. Their resistance at VDD / 2 was 15 kOhm at ss_hot and 313 kOhm at ss_cold, and with the 6.2 pF of the summing node it put a pole inside the loop. The PH1 crossover cannot be lowered below 2.9 times the 0.81 MHz that PH2 settling needs, so the switches were widened rather than the OTA changed.
 
-The CMC and ICMFB input nets are reached by the bench as xa.cmc, xa.xicmfb.inv and xb.xicmfb.inv, so a drawn ota_core must keep those two nets labelled.
+The CMC and ICMFB input nets are labelled in the top cell of the drawn core. On its extracted netlist, which is flat, the bench reaches them as xa.cmc, xa.xicmfb_inv and xb.xicmfb_inv, and the noise bench as xdut.xcore.cmc and xdut.xcore.xicmfb_inv.
+
+Layout
+------
+
+layout/ota_core.tcl draws the core in Magic from the kit's own device generators (magic::gencell). It reads the devices, their sizes and their nets from the three block descriptions and netlist/ota_core.spice, and holds the placement plan itself: the rows, the pairs that are interleaved, and the fingers of each placed unit. It stops with an error when a device is left unplaced or a finger count does not divide into its units. The OTA's rows run from the input pair up. The pair M1 and M2 is a common-centroid ABBA of 4-finger units with a dummy finger at each end, shorted to VSS. The sources, the cascodes and the boosters are interdigitated or mirrored pair by pair about the pair's axis, and each PMOS cascode unit has its own n-well tied to its source. The CMFB devices sit in mirrored pairs with the ICMFB's between them, and the capacitors lie in three rows, each symmetric about the axis. Every device has the kit's guard ring, and the whole core sits inside a substrate ring.
+
+Each terminal rises on metal3 to a metal2 track in the channel above its row, and the tracks join through side columns. The summing nodes, the outputs, CMC and the ICMFB input run between VSS tracks and columns, because each femtofarad from a summing node to an output adds to Cf. The first routing coupled CMC 8.4 fF to OUTN and 5.7 fF to OUTP, and that imbalance made the ICMFB's PH2 loop fail the stability bench's check of negative feedback at 1 kHz. The escapes right of the axis are therefore mirrored, and each net's column lies on the side of its tracks.
+
+``make layout`` writes build/layout/ota_core.gds and the schematic it is compared with, the three leaves and netlist/ota_core.spice. doc/ota_core_layout.png is drawn from the GDS by layout/render.py (``make doc/ota_core_layout.png``).
+
+================================================  ===========================
+Figure (``signoff run signoff/ota_core.toml``)     Value
+================================================  ===========================
+DRC, the kit's KLayout deck and Magic's rules      no violation
+LVS                                                match
+Area                                               42,728 um\ :sup:`2` (166.7 um by 256.3 um)
+Extracted wiring capacitance                       2,079 fF
+INP or INN to OUTP or OUTN                         0 fF
+CMC to OUTP, to OUTN                               6.26 fF, 6.48 fF
+stability_core (pm_deg, four corners)              86.1 to 86.4 deg
+================================================  ===========================
+
+Magic also extracts the metal4 over metal3 of each MIM as wiring capacitance, about 10% of the capacitor (132 fF on CA, 46 fF on CS). The core's own stability bench, benches/core_stability.sp, holds the extracted core in the charge-transfer configuration with its feedback network and loads, and includes the bias block's schematic for the bias lines, because the bias block is not drawn. tests/faults/layout_pair_pins.patch is a deliberate slip of the layout script, in which the drain of one unit of every interleaved pair is wired to its partner's drain, and LVS fails on it.
 
 Figures at tt
 -------------

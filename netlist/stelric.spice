@@ -2,9 +2,9 @@
 
 * analog part, with hold from outside
 .subckt stelric_core VDD VSS PD PH1 PH1E PH2 HOLD VEX VCM INP INN EXC OUTP OUTN BRDY
-xbias VDD VSS PDD VBN VBP VCN VCP BRDY bias
+xbias VDD VSS PDD VBN VBP VCN VCP BRDY VNS VPS bias
 xsw VDD VSS PD PH1 PH1E PH2 HOLD VEX VCM INP INN FP FN OUTP OUTN EXC EXR P1 P1B P1E P1EB P2 P2B HOLDB PDD switches
-xcore VDD VSS INP INN OUTP OUTN ICM VCM VBN VBP VCN VCP P1 P1B P1E P1EB P2 P2B HOLD HOLDB ota_core
+xcore VDD VSS INP INN OUTP OUTN ICM VCM VBN VBP VCN VCP VNS VPS P1 P1B P1E P1EB P2 P2B HOLD HOLDB ota_core
 
 * feedback capacitors, five 100 ff units a side, top plates on the summing node
 xcfp1 INP FP sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
@@ -83,6 +83,8 @@ cwvbn VBN VSS 40f
 cwvbp VBP VSS 40f
 cwvcn VCN VSS 40f
 cwvcp VCP VSS 40f
+cwvps VPS VSS 20f
+cwvns VNS VSS 20f
 cwp1 P1 VSS 20f
 cwp1b P1B VSS 20f
 cwp1e P1E VSS 20f

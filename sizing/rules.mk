@@ -1,5 +1,5 @@
 .PHONY: sizing
 
-# the sweep runs three ngspice processes of one thread each for a few minutes
-sizing: build/xschem/ota.spice build/xschem/cmfb.spice
+# the sweep runs three ngspice processes of one thread each, at two corners, for several minutes
+sizing: build/xschem/ota.spice build/xschem/cmfb.spice build/xschem/bias.spice
 	cd sizing && $(PYTHON) run.py

@@ -10,16 +10,22 @@ import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sizing"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice/sky130.lib.spice"
-VDD = 1.8
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 SEED = 20261225
 SAMPLES = 240
 WORKERS = 3
 TIMEOUT = 1800
 
-# sampled ranges (log-uniform), whole units or fingers
-RANGES = {"f_in": (4, 24), "n_tail": (4, 16), "n_sink": (2, 4), "f_pc": (4, 12), "f_nc": (2, 12)}
-FIGURES = ["gain_db", "ugb_hz", "pm2_deg", "pm1_deg", "noise_v", "power_w", "margin_v"]
+# process, supply, temperature, resistor and capacitor corner of each sweep run
+CORNERS = {"tt": ("tt", 1.8, 27, "nom", "nom"), "ss_hot": ("ss", 1.62, 125, "low", "low")}
+# differential output at full scale at ss_hot, +-0.452 V a side with Cf at cap_low
+FULL_SCALE = 0.904
+
+# sampled ranges (log-uniform), whole units or fingers, and the fold resistor length in um
+RANGES = {"f_in": (4, 24), "n_tail": (4, 16), "n_sink": (2, 4), "f_pc": (2, 12), "f_nc": (4, 16), "l_fold": (18, 34)}
+TT_FIGURES = ["gain_db", "ugb_hz", "pm2_deg", "pm1_deg", "noise_v", "power_w"]
+HOT_FIGURES = ["gain_fs_db", "margin_fs_v"]
+FIGURES = TT_FIGURES + HOT_FIGURES
 
 DEVICES = ["xmt", "xm1", "xm2", "xmp1", "xmp2", "xmpc1", "xmpc2", "xmnc1", "xmnc2", "xmn1", "xmn2", "xmn3", "xmn4"]
 
@@ -32,9 +38,24 @@ def draw(count=SAMPLES, seed=SEED):
         for name, (low, high) in RANGES.items():
             value = math.exp(rng.uniform(math.log(low), math.log(high + 1)))
             sizes[name] = min(high, max(low, int(value)))
+        # an even tail splits between the two halves, and an even pair fills a common-centroid quad
         sizes["n_tail"] -= sizes["n_tail"] % 2
+        sizes["f_in"] -= sizes["f_in"] % 2
         samples.append(sizes)
     return samples
+
+
+def header(corner):
+    process, vdd, temp, res, cap = CORNERS[corner]
+    rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
+    parts = [f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global",
+             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
+    s = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
+    s += "".join(f".include {KIT}/continuous/{part}.spice\n" for part in parts)
+    s += f".include {KIT}/corners/{process}.spice\n.include {KIT}/corners/{process}/specialized_cells.spice\n"
+    s += f".include {KIT}/rescap/{rescap}.spice\n.include {KIT}/rescap/{rescap}__lin.spice\n"
+    s += f".temp {temp}\n"
+    return s, vdd
 
 
 def mim(name, top, bottom, side):
@@ -47,13 +68,13 @@ def switch(name, a, b, gate, gate_bar):
             f"{name}p {a} {gate_bar} {b} VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16\n")
 
 
-def configuration(tag, phase):
+def configuration(tag, phase, vdd):
     """One ota with its cmfb in the charge-transfer (phase 2) or autozero (phase 1) loop."""
     on, off = ("HI", "LO"), ("LO", "HI")
     p1, p2 = (on, off) if phase == 1 else (off, on)
     s = f"* phase {phase} loop\n"
-    s += f"vdda{tag} VDDA{tag} 0 {VDD}\n"
-    s += f"xota{tag} VDDA{tag} 0 GP{tag} GN{tag} OUTP{tag} OUTN{tag} TAIL{tag} CMC{tag} VBN VBP VCN VCP ota\n"
+    s += f"vdda{tag} VDDA{tag} 0 {vdd}\n"
+    s += f"xota{tag} VDDA{tag} 0 GP{tag} GN{tag} OUTP{tag} OUTN{tag} TAIL{tag} CMC{tag} VBN VBP VNS VPS ota\n"
     s += f"xcmfb{tag} VDD 0 OUTP{tag} OUTN{tag} VCM VBN CMC{tag} {p1[0]} {p1[1]} {p2[0]} {p2[1]} LO HI cmfb\n"
     for side, out in (("P", f"OUTN{tag}"), ("N", f"OUTP{tag}")):
         x, f = f"X{side}{tag}", f"F{side}{tag}"
@@ -100,14 +121,13 @@ let pm{tag} = 180 + ph{tag}
 """
 
 
-def saturation():
-    """Smallest vds - vdsat over both otas, from the operating point."""
+def saturation(prefix):
+    """Smallest vds - vdsat over the stacked devices of one ota, from the operating point."""
     s = "let margin = 10\n"
-    for tag in ("2", "1"):
-        for device in DEVICES:
-            kind = "p" if device.startswith("xmp") else "n"
-            m = f"@m.xota{tag}.{device}.msky130_fd_pr__{kind}fet_01v8_lvt"
-            s += f"let margin = min(margin, abs({m}[vds])-abs({m}[vdsat]))\n"
+    for device in DEVICES:
+        kind = "p" if device.startswith("xmp") else "n"
+        m = f"@m.{prefix}.{device}.msky130_fd_pr__{kind}fet_01v8_lvt"
+        s += f"let margin = min(margin, abs({m}[vds])-abs({m}[vdsat]))\n"
     return s
 
 
@@ -116,17 +136,17 @@ def keep(name, vector):
     return f"set {name} = \"$&{vector}\"\n"
 
 
-def control(samples, first):
+def parameters(sizes):
+    return "".join(f"alterparam {k}={v}\n" for k, v in netlist.derived(sizes).items()) + "reset\n"
+
+
+def control_tt(samples, first, vdd):
     s = ".control\nset num_threads=1\noption reltol=1e-4\n"
-    names = ["gain_db", "ugb_hz", "pm2_deg", "pm1_deg", "noise_v", "power_w", "margin_v"]
     for index, sizes in enumerate(samples, first):
-        counts = netlist.derived(sizes)
-        s += "".join(f"unset {name}\n" for name in names)
-        s += "".join(f"alterparam {k}={v}\n" for k, v in counts.items()) + "reset\n"
-        s += "op\n"
-        s += f"let power = -{VDD}*i(vdda2)\n"
-        s += saturation()
-        s += keep("power_w", "power") + keep("margin_v", "margin")
+        s += "".join(f"unset {name}\n" for name in TT_FIGURES)
+        s += parameters(sizes) + "op\n"
+        s += f"let power = -{vdd}*i(vdda2)\n"
+        s += keep("power_w", "power")
         s += injection("voltage") + "ac dec 10 10 1e9\n"
         s += "set run1 = $curplot\n"
         s += "let gain = db((v(outp2)-v(outn2))/(v(gp2)-v(gn2)))\n"
@@ -137,25 +157,61 @@ def control(samples, first):
         s += injection("voltage")
         s += "noise v(outp2,outn2) vjp2 dec 10 1e4 1e9\n"
         s += keep("noise_v", "onoise_total")
-        s += f"echo \"sample {index} " + " ".join(f"{n}=${n}" for n in names) + "\"\n"
+        s += f"echo \"sample {index} " + " ".join(f"{n}=${n}" for n in TT_FIGURES) + "\"\n"
         s += "destroy all\n"
     s += ".endc\n"
     return s
 
 
-def deck(samples, first):
-    s = "sizing sweep of the ota\n"
-    s += f".lib {MODELS} tt\n"
-    s += f".include {BUILD / 'ota_param.spice'}\n"
-    s += f".include {ROOT / 'build/xschem/cmfb.spice'}\n"
-    s += f".include {ROOT / 'sizing/bias_ideal.spice'}\n"
-    s += ".param " + " ".join(f"{k}={v}" for k, v in netlist.derived(samples[0]).items()) + "\n"
-    s += f"vdd VDD 0 {VDD}\nvhi HI 0 {VDD}\nvlo LO 0 0\nvcm VCM 0 {VDD / 2}\nvex EXC 0 0.8\nvicm ICMH 0 {VDD / 2}\n"
-    s += "* nominal unit bias from ideal sources, allowed in this design tool only\n"
-    s += "xbias VDD 0 VBN VBP VCN VCP bias_ideal\n"
-    s += configuration("2", 2) + configuration("1", 1)
-    s += control(samples, first) + ".end\n"
+def control_hot(samples, first):
+    s = ".control\nset num_threads=1\noption reltol=1e-4\n"
+    for index, sizes in enumerate(samples, first):
+        s += "".join(f"unset {name}\n" for name in HOT_FIGURES)
+        s += parameters(sizes) + "op\n"
+        s += saturation("xotaf") + keep("margin_fs_v", "margin")
+        s += "ac dec 5 1 100\n"
+        s += "let gain = db((v(outpf)-v(outnf))/(v(gpf)-v(gnf)))\n"
+        s += "meas ac gain_fs_db find gain at=10\n" + keep("gain_fs_db", "gain_fs_db")
+        s += f"echo \"sample {index} " + " ".join(f"{n}=${n}" for n in HOT_FIGURES) + "\"\n"
+        s += "destroy all\n"
+    s += ".endc\n"
     return s
+
+
+def common(corner, samples):
+    text, vdd = header(corner)
+    s = f"sizing sweep of the ota at {corner}\n" + text
+    s += f".include {BUILD / 'ota_param.spice'}\n"
+    s += f".include {BUILD / 'bias_param.spice'}\n"
+    s += ".param " + " ".join(f"{k}={v}" for k, v in netlist.derived(samples[0]).items()) + "\n"
+    s += f"vdd VDD 0 {vdd}\nvpd PD 0 0\nvcm VCM 0 {vdd / 2}\n"
+    s += "xbias VDD 0 PD VBN VBP VCN VCP BRDY VNS VPS bias\n"
+    return s, vdd
+
+
+def deck_tt(samples, first):
+    s, vdd = common("tt", samples)
+    s += f".include {ROOT / 'build/xschem/cmfb.spice'}\n"
+    s += f"vhi HI 0 {vdd}\nvlo LO 0 0\nvex EXC 0 0.8\nvicm ICMH 0 {vdd / 2}\n"
+    s += configuration("2", 2, vdd) + configuration("1", 1, vdd)
+    return s + control_tt(samples, first, vdd) + ".end\n"
+
+
+def deck_hot(samples, first):
+    """The ota held at full scale by a dc unity-gain loop with offsets, with the common-mode loop closed at every
+    frequency, because a common-mode loop turns the weaker output branch into the differential gain."""
+    s, vdd = common("ss_hot", samples)
+    half = FULL_SCALE / 2
+    s += "xotaf VDD 0 GPF GNF OUTPF OUTNF TAILF CMCF VBN VBP VNS VPS ota\n"
+    s += "ecmf CMCF 0 vol='v(VBN) + 10*((v(OUTPF)+v(OUTNF))/2 - v(VCM))'\n"
+    s += f"vfp FBP OUTNF dc {half}\nvfn FBN OUTPF dc {-half}\n"
+    s += "lfp FBP GPF 1e12\nlfn FBN GNF 1e12\n"
+    s += "cgp GPF ACP 1\ncgn GNF ACN 1\nvacp ACP 0 dc 0 ac 0.5\nvacn ACN 0 dc 0 ac -0.5\n"
+    s += "clp OUTPF 0 1.76p\ncln OUTNF 0 1.76p\n"
+    s += (f".nodeset v(OUTPF)={vdd / 2 + half} v(OUTNF)={vdd / 2 - half} v(xotaf.sinkn)=0.23 v(xotaf.sinkp)=0.23 "
+          f"v(xotaf.foldn)={vdd - 0.2} v(xotaf.foldp)={vdd - 0.2} v(xotaf.ngaten)=0.7 v(xotaf.ngatep)=0.7 "
+          f"v(xotaf.pgaten)={vdd - 0.7} v(xotaf.pgatep)={vdd - 0.7}\n")
+    return s + control_hot(samples, first) + ".end\n"
 
 
 def parse(text, expected):
@@ -177,25 +233,29 @@ def parse(text, expected):
 
 
 def run_batch(batch):
-    first, samples = batch
-    path = BUILD / f"sweep_{first:04d}.sp"
-    path.write_text(deck(samples, first))
+    kind, first, samples = batch
+    path = BUILD / f"sweep_{kind}_{first:04d}.sp"
+    path.write_text((deck_tt if kind == "tt" else deck_hot)(samples, first))
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=TIMEOUT, cwd=BUILD)
-    (BUILD / f"sweep_{first:04d}.log").write_text(result.stdout + result.stderr)
+    (BUILD / f"sweep_{kind}_{first:04d}.log").write_text(result.stdout + result.stderr)
     return parse(result.stdout, range(first, first + len(samples)))
 
 
 def simulate(samples, workers=WORKERS):
-    """Run the samples in parallel ngspice processes, one thread each."""
+    """Run the samples at both corners in parallel ngspice processes, one thread each."""
     BUILD.mkdir(parents=True, exist_ok=True)
     # ngspice reads .spiceinit from its working folder; hsa parsing matches the signed-off runs
     (BUILD / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     netlist.write_copy(ROOT / "build/xschem/ota.spice", BUILD / "ota_param.spice")
+    netlist.write_bias_copy(ROOT / "build/xschem/bias.spice", BUILD / "bias_param.spice")
     size = math.ceil(len(samples) / workers)
-    batches = [(start, samples[start:start + size]) for start in range(0, len(samples), size)]
+    batches = [(kind, start, samples[start:start + size]) for kind in ("tt", "hot") for start in range(0, len(samples), size)]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         parts = list(pool.map(run_batch, batches))
-    return [row for part in parts for row in part]
+    half = len(parts) // 2
+    tt = [row for part in parts[:half] for row in part]
+    hot = [row for part in parts[half:] for row in part]
+    return [None if a is None or b is None else {**a, **b} for a, b in zip(tt, hot)]
 
 
 def write_csv(path, samples, rows):

@@ -25,18 +25,30 @@ def write(path, columns):
             handle.write(" ".join(f"{value:.12g}" for value in row) + "\n")
 
 
-def converting(dc=200e-15, vex=0.8, cf=0.5e-12, error=0.015, tau=0.1e-6, shift=0.5e-3, valid_from=10e-6):
-    """An ideal conversion with known figures: five normal periods, then a ph2 of 10 us."""
+def converting(dc=200e-15, vex=0.8, cf=0.5e-12, error=0.015, tau=0.1e-6, shift=0.5e-3, valid_from=10e-6, droop=0.0,
+               step=0.0, kick=0.0):
+    """A conversion with known figures: five normal periods, then a ph2 of 10 us. The output droops by the
+    given share per second after each ph2 rises and steps down by the given share at each falling edge of
+    ph2. The supply current is higher in ph2, and the ICMFB's output dips and peaks in the measured ph2
+    and goes further outside it."""
     time = np.arange(0, 37.4e-6, STEP)
-    ph2 = sum(pulse(time, k * PERIOD + 2.3e-6, k * PERIOD + 4.9e-6) for k in range(5)) + pulse(time, 27.3e-6, 37.3e-6)
+    starts = [k * PERIOD + 2.3e-6 for k in range(6)]
+    stops = [k * PERIOD + 4.9e-6 for k in range(5)] + [37.3e-6]
+    ph2 = sum(pulse(time, start, stop) for start, stop in zip(starts, stops))
     ph1e = sum(pulse(time, k * PERIOD, k * PERIOD + 2.15e-6) for k in range(6))
     final = 2 * dc * vex / cf * (1 + error)
     vdiff = np.zeros_like(time)
-    for start in [k * PERIOD + 2.3e-6 for k in range(6)]:
+    for start, stop in zip(starts, stops):
         inside = time >= start
-        vdiff[inside] = final * (1 - np.exp(-(time[inside] - start) / tau))
+        since = time[inside] - start
+        edge = np.clip((time[inside] - stop + 2e-9) / 2e-9, 0, 1)
+        vdiff[inside] = final * ((1 - np.exp(-since / tau)) * (1 - droop * since) - step * edge)
     held = sum(pulse(time, k * PERIOD + 2.3e-6, k * PERIOD + 5e-6) for k in range(5))
-    common = 0.9 + shift * held
+    kicked = sum(pulse(time, k * PERIOD + 2.15e-6, k * PERIOD + 2.3e-6) for k in range(5))
+    common = 0.9 + shift * held + kick * kicked
+    icm = 0.6 - 0.08 * pulse(time, 22.9e-6, 23.1e-6, 50e-9) + 0.11 * pulse(time, 23.9e-6, 24.1e-6, 50e-9)
+    icm += 0.3 * pulse(time, 25.4e-6, 25.6e-6, 50e-9) - 0.2 * pulse(time, 17.9e-6, 18.1e-6, 50e-9)
+    icm -= 0.25 * pulse(time, 20.9e-6, 21.1e-6, 50e-9)
     return {
         "time": time,
         "v(vdd)": np.full_like(time, 1.8),
@@ -48,74 +60,143 @@ def converting(dc=200e-15, vex=0.8, cf=0.5e-12, error=0.015, tau=0.1e-6, shift=0
         "v(outn)": 0.9 - vdiff / 2,
         "v(xfe.inp)": common,
         "v(xfe.inn)": common,
+        "v(xfe.xdut.xana.icm)": icm,
         "v(valid)": 1.8 * (time >= valid_from),
         "v(rep)": time * 1e5,
-        "i(vvdd)": np.full_like(time, -0.2e-3),
+        "i(vvdd)": -0.1e-3 - 0.2e-3 * ph2,
         "i(vvex)": np.full_like(time, -10e-6),
-        "i(vvcm)": np.zeros_like(time),
+        "i(vvcm)": np.full_like(time, -20e-6),
         "i(vrep)": np.full_like(time, -cf * 1e5),
     }
 
 
+def convert(tmp_path, columns, dc=200e-15, vex=0.8):
+    write(tmp_path / "wave.txt", columns)
+    return measure.conversion(measure.read(tmp_path / "wave.txt"), dc, vex, PERIOD)
+
+
 def test_conversion_known_answer(tmp_path):
-    write(tmp_path / "wave.txt", converting())
-    figures = measure.conversion(measure.read(tmp_path / "wave.txt"), 200e-15, 0.8, PERIOD)
+    figures = convert(tmp_path, converting())
     assert figures["gain_error_pct"] == pytest.approx(1.5, abs=0.01)
     assert figures["settle_error_pct"] < 1e-6
+    assert figures["droop_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["xcm_shift_mv"] == pytest.approx(0.5, abs=0.01)
-    assert figures["active_mw"] == pytest.approx(0.36 + 0.008, rel=1e-3)
     assert figures["cf_ff"] == pytest.approx(500, rel=1e-3)
+
+
+def test_power_over_the_whole_period(tmp_path):
+    # the measured period holds 2.598 us of ph2 at 0.3 ma and the rest at 0.1 ma; vcm delivers 20 ua
+    expected = 1.8 * (0.1 + 0.2 * 2.598 / 5) + 0.8 * 0.01 + 0.9 * 0.02
+    assert convert(tmp_path, converting())["active_mw"] == pytest.approx(expected, rel=1e-3)
+    sinking = converting()
+    sinking["i(vvcm)"] = -sinking["i(vvcm)"]
+    assert convert(tmp_path, sinking)["active_mw"] == pytest.approx(expected - 2 * 0.9 * 0.02, rel=1e-3)
+
+
+def test_icm_range_in_the_measured_ph2(tmp_path):
+    figures = convert(tmp_path, converting())
+    assert figures["icm_min_v"] == pytest.approx(0.52, abs=1e-6)
+    assert figures["icm_max_v"] == pytest.approx(0.71, abs=1e-6)
+    assert figures["icm_headroom_v"] == pytest.approx(1.8 - 0.71, abs=1e-6)
+    columns = converting()
+    del columns["v(xfe.xdut.xana.icm)"]
+    with pytest.raises(measure.MeasureError):
+        convert(tmp_path, columns)
 
 
 def test_conversion_sign_and_scale(tmp_path):
     swapped = converting(error=-0.02)
     swapped["v(outp)"], swapped["v(outn)"] = swapped["v(outn)"], swapped["v(outp)"]
-    write(tmp_path / "wave.txt", swapped)
-    assert measure.conversion(measure.read(tmp_path / "wave.txt"), 200e-15, 0.8, PERIOD)["gain_error_pct"] == pytest.approx(-198, abs=0.1)
-    write(tmp_path / "wave.txt", converting(cf=1e-12, error=0.0))
-    assert measure.conversion(measure.read(tmp_path / "wave.txt"), 200e-15, 0.8, PERIOD)["gain_error_pct"] == pytest.approx(0, abs=0.01)
-    write(tmp_path / "wave.txt", converting(shift=-0.8e-3))
-    assert measure.conversion(measure.read(tmp_path / "wave.txt"), 200e-15, 0.8, PERIOD)["xcm_shift_mv"] == pytest.approx(-0.8, abs=0.01)
+    assert convert(tmp_path, swapped)["gain_error_pct"] == pytest.approx(-198, abs=0.1)
+    assert convert(tmp_path, converting(cf=1e-12, error=0.0))["gain_error_pct"] == pytest.approx(0, abs=0.01)
+    assert convert(tmp_path, converting(shift=-0.8e-3))["xcm_shift_mv"] == pytest.approx(-0.8, abs=0.01)
+    # the kick of ph1e falling is not part of the shift
+    assert convert(tmp_path, converting(kick=0.3e-3))["xcm_shift_mv"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_replica_leaves_out_the_ends_of_its_ramp(tmp_path):
+    columns = converting()
+    ends = (columns["time"] < 2e-6) | (columns["time"] > 36e-6)
+    columns["i(vrep)"][ends] *= 3
+    assert convert(tmp_path, columns)["cf_ff"] == pytest.approx(500, rel=1e-3)
+
+
+def test_mean_weighs_the_time_steps():
+    data = {"time": np.array([0, 1, 1.5, 2, 4.0]), "i(x)": np.array([0, 2, 2, 2, 0.0])}
+    assert measure.mean(data, "i(x)", 0, 4) == pytest.approx((1 + 2 + 2) / 4)
 
 
 def test_settling_slow_and_fast(tmp_path):
-    write(tmp_path / "wave.txt", converting(tau=0.2e-6))
-    fast = measure.conversion(measure.read(tmp_path / "wave.txt"), 200e-15, 0.8, PERIOD)["settle_error_pct"]
-    write(tmp_path / "wave.txt", converting(tau=0.5e-6))
-    slow = measure.conversion(measure.read(tmp_path / "wave.txt"), 200e-15, 0.8, PERIOD)["settle_error_pct"]
-    assert fast == pytest.approx(100 * math.exp(-2.599 / 0.2), rel=0.05)
-    assert slow == pytest.approx(100 * math.exp(-2.599 / 0.5), rel=0.02)
+    fast = convert(tmp_path, converting(tau=0.2e-6))["settle_error_pct"]
+    slow = convert(tmp_path, converting(tau=0.5e-6))["settle_error_pct"]
+    # read 20 ns ahead of the would-be sampling edge, 2.598 us after ph2 rose
+    assert fast == pytest.approx(100 * math.exp(-2.579 / 0.2), rel=0.05)
+    assert slow == pytest.approx(100 * math.exp(-2.579 / 0.5), rel=0.02)
+
+
+def test_settling_through_edge_step_and_droop(tmp_path):
+    # 0.16% short at the sampling time, a 0.03% step at each falling edge and 0.053% of droop over the
+    # rest of the long ph2: the edge sample against the end of the long ph2 would read 0.083%
+    droop = 0.053e-2 / 7.4e-6
+    figures = convert(tmp_path, converting(tau=0.4e-6, droop=droop, step=0.03e-2))
+    assert figures["settle_error_pct"] == pytest.approx(100 * math.exp(-2.579 / 0.4), rel=0.01)
+    assert figures["droop_pct"] == pytest.approx(100 * droop * 7.4e-6 / (1 - droop * 2.579e-6), rel=0.01)
+    figures = convert(tmp_path, converting(droop=droop, step=0.03e-2))
+    assert figures["settle_error_pct"] < 1e-4
+    assert figures["gain_error_pct"] == pytest.approx(((1 - droop * 2.599e-6) * (1 - 0.015e-2) * 1.015 - 1) * 100, abs=2e-3)
+
+
+def test_settling_needs_a_long_last_ph2(tmp_path):
+    columns = converting()
+    short = columns["time"] >= 33.3e-6
+    columns["v(ph2)"][short] = 0
+    with pytest.raises(measure.MeasureError):
+        convert(tmp_path, columns)
 
 
 def test_offset_known_answer(tmp_path):
     write(tmp_path / "wave.txt", converting(dc=1e-15, error=0.0))
     assert measure.offset(measure.read(tmp_path / "wave.txt"), 0.8)["offset_ff"] == pytest.approx(1.0, rel=1e-3)
+    columns = converting(dc=-2e-15, error=0.0, valid_from=5e-6)
+    second = (columns["time"] > 12e-6) & (columns["time"] < 16e-6)
+    columns["v(outp)"][second] = columns["v(outn)"][second]
+    write(tmp_path / "wave.txt", columns)
+    assert measure.offset(measure.read(tmp_path / "wave.txt"), 0.8)["offset_ff"] == pytest.approx(-2.0, rel=1e-3)
 
 
-def waking(valid, falls=(44.99e-6, 90.01e-6), rises=(39.9005e-6, 84.898e-6), factors=None, stop=120.5e-6):
-    """One macro through several wakes: pd falls and rises at the given times (it starts low), valid is high
-    in the given intervals, and the output of period k is the final value times factors[k]."""
+def waking(valid, falls=(44.99e-6, 90.01e-6), rises=(39.9005e-6, 84.898e-6), factors=None, stop=160.5e-6, delays=(0.5e-6, 0.3e-6)):
+    """One macro through several wakes: pd falls and rises at the given times (it starts low), bias ready
+    rises the given delay after each fall and falls with pd, valid is high in the given intervals, and the
+    output of period k is the final value times factors[k]."""
     time = np.arange(0, stop, STEP)
     periods = int(stop / PERIOD) + 1
+    ph1 = sum(pulse(time, k * PERIOD, k * PERIOD + 2.2e-6) for k in range(periods))
     ph2 = sum(pulse(time, k * PERIOD + 2.3e-6, k * PERIOD + 4.9e-6) for k in range(periods))
     pd = np.zeros_like(time)
     for rise, fall in zip(rises, falls):
         pd += pulse(time, rise, fall)
+    ready = pulse(time, -1e-6, rises[0]) if rises else np.ones_like(time)
+    for index, (fall, delay) in enumerate(zip(falls, delays)):
+        ready += pulse(time, fall + delay, rises[index + 1] if index + 1 < len(rises) else 2 * stop)
     flag = sum(((time >= start) & (time < end)).astype(float) for start, end in valid)
     scale = np.ones_like(time)
     for period, factor in (factors or {}).items():
         scale[(time >= period * PERIOD) & (time < (period + 1) * PERIOD)] = factor
     vdiff = 0.64 * scale
-    return {"time": time, "v(vdd)": np.full_like(time, 1.8), "v(pd)": 1.8 * pd, "v(ph2)": 1.8 * ph2,
-            "v(outp)": 0.9 + vdiff / 2, "v(outn)": 0.9 - vdiff / 2, "v(valid)": 1.8 * flag}
+    return {"time": time, "v(vdd)": np.full_like(time, 1.8), "v(pd)": 1.8 * pd, "v(ph1)": 1.8 * ph1, "v(ph2)": 1.8 * ph2,
+            "v(outp)": 0.9 + vdiff / 2, "v(outn)": 0.9 - vdiff / 2, "v(valid)": 1.8 * flag, "v(xfe.xdut.brdy)": 1.8 * ready}
 
 
 VALID = [(25e-6, 39.9015e-6), (55e-6, 84.8991e-6), (100e-6, 200e-6)]
 
 
+def wake(tmp_path, columns):
+    write(tmp_path / "wave.txt", columns)
+    return measure.wakeup(measure.read(tmp_path / "wave.txt"))
+
+
 def test_wakeup_known_answer(tmp_path):
-    write(tmp_path / "wave.txt", waking(VALID))
-    figures = measure.wakeup(measure.read(tmp_path / "wave.txt"))
+    figures = wake(tmp_path, waking(VALID))
     assert figures["valid_us"] == pytest.approx((59.901e-6 - 44.99e-6) * 1e6, abs=0.005)
     assert figures["valid_error_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["wake_wrong_valid"] == 0
@@ -125,35 +206,80 @@ def test_wakeup_known_answer(tmp_path):
 def test_wakeup_slower_wake_in_both_orders(tmp_path):
     slow_first = [(25e-6, 39.9015e-6), (60e-6, 84.8991e-6), (100e-6, 200e-6)]
     slow_second = [(25e-6, 39.9015e-6), (55e-6, 84.8991e-6), (105e-6, 200e-6)]
-    write(tmp_path / "wave.txt", waking(slow_first))
-    assert measure.wakeup(measure.read(tmp_path / "wave.txt"))["valid_us"] == pytest.approx((64.901e-6 - 44.99e-6) * 1e6, abs=0.005)
-    write(tmp_path / "wave.txt", waking(slow_second, stop=125.5e-6))
-    assert measure.wakeup(measure.read(tmp_path / "wave.txt"))["valid_us"] == pytest.approx((109.901e-6 - 90.01e-6) * 1e6, abs=0.005)
+    assert wake(tmp_path, waking(slow_first))["valid_us"] == pytest.approx((64.901e-6 - 44.99e-6) * 1e6, abs=0.005)
+    figures = wake(tmp_path, waking(slow_second, stop=165.5e-6))
+    assert figures["valid_us"] == pytest.approx((109.901e-6 - 90.01e-6) * 1e6, abs=0.005)
 
 
 def test_wakeup_error_in_both_orders(tmp_path):
     for period in (11, 20):
-        write(tmp_path / "wave.txt", waking(VALID, factors={period: 1.002}))
-        figures = measure.wakeup(measure.read(tmp_path / "wave.txt"))
+        figures = wake(tmp_path, waking(VALID, factors={period: 1.002}))
         assert figures["valid_error_pct"] == pytest.approx(0.2, abs=1e-4)
         assert figures["wake_wrong_valid"] == 1
 
 
+def test_wakeup_reference_is_the_settled_end(tmp_path):
+    # period 14 lies three periods after the first valid sample of the first wake; the end of the run
+    # settles 0.04% above the first valid samples
+    ending = {period: 1.0004 for period in range(29, 32)}
+    figures = wake(tmp_path, waking(VALID, factors={14: 1.0008, **ending}))
+    assert figures["valid_error_pct"] == pytest.approx((1 - 1 / 1.0004) * 100, rel=1e-4)
+    assert figures["wake_wrong_valid"] == 0
+    figures = wake(tmp_path, waking(VALID, factors={14: 1.0008}))
+    assert figures["valid_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_wakeup_refuses_a_drifting_end(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        wake(tmp_path, waking(VALID, factors={30: 1.0001}))
+    assert wake(tmp_path, waking(VALID, factors={30: 1.00001}))["valid_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
 def test_wrong_valid_counts_only_flagged_samples(tmp_path):
-    write(tmp_path / "wave.txt", waking(VALID, factors={5: 0.99, 3: 0.5, 9: 1.0009}))
-    figures = measure.wakeup(measure.read(tmp_path / "wave.txt"))
+    figures = wake(tmp_path, waking(VALID, factors={5: 0.99, 3: 0.5, 9: 1.0009}))
     assert figures["wake_wrong_valid"] == 1
-    write(tmp_path / "wave.txt", waking(VALID, factors={5: 0.99, 6: 1.01, 7: 0.9985}))
-    assert measure.wakeup(measure.read(tmp_path / "wave.txt"))["wake_wrong_valid"] == 3
+    assert wake(tmp_path, waking(VALID, factors={5: 0.99, 6: 1.01, 7: 0.9985}))["wake_wrong_valid"] == 3
+
+
+def test_bias_ready_against_ph1_in_both_orders(tmp_path):
+    # pd falls 1 ns ahead of its given time, bias ready rises 1 ns after its delay and ph1 1 ns into its period
+    cases = (((0.5e-6, 0.3e-6), 310, 4510), ((0.3e-6, 0.5e-6), 290, 4490), ((4.96e-6, 0.02e-6), 30, 50))
+    for delays, after, before in cases:
+        figures = wake(tmp_path, waking(VALID, delays=delays))
+        assert figures["brdy_min_us"] == pytest.approx(min(delays) * 1e6 + 0.002, abs=1e-4)
+        assert figures["brdy_max_us"] == pytest.approx(max(delays) * 1e6 + 0.002, abs=1e-4)
+        assert figures["brdy_after_edge_ns"] == pytest.approx(after, abs=0.1)
+        assert figures["brdy_before_edge_ns"] == pytest.approx(before, abs=0.1)
+
+
+def test_bias_ready_counts_from_its_last_rise(tmp_path):
+    columns = waking(VALID)
+    columns["v(xfe.xdut.brdy)"][(columns["time"] >= 46e-6) & (columns["time"] < 48e-6)] = 0
+    figures = wake(tmp_path, columns)
+    assert figures["brdy_rises"] == 2
+    assert figures["brdy_max_us"] == pytest.approx(48e-6 * 1e6 - 44.989, abs=0.002)
+    assert figures["brdy_min_us"] == pytest.approx(0.302, abs=0.002)
+    assert figures["brdy_after_edge_ns"] == pytest.approx(310, abs=1)
+    assert wake(tmp_path, waking(VALID))["brdy_rises"] == 1
 
 
 def test_wakeup_fails_without_a_settled_end(tmp_path):
-    write(tmp_path / "wave.txt", waking([(25e-6, 39.9015e-6), (55e-6, 84.8991e-6), (100e-6, 115e-6)]))
     with pytest.raises(measure.MeasureError):
-        measure.wakeup(measure.read(tmp_path / "wave.txt"))
-    write(tmp_path / "wave.txt", waking(VALID, falls=(), rises=()))
+        wake(tmp_path, waking([(25e-6, 39.9015e-6), (55e-6, 84.8991e-6), (100e-6, 155e-6)]))
     with pytest.raises(measure.MeasureError):
-        measure.wakeup(measure.read(tmp_path / "wave.txt"))
+        wake(tmp_path, waking([(25e-6, 39.9015e-6), (55e-6, 84.8991e-6), (110e-6, 200e-6)]))
+    with pytest.raises(measure.MeasureError):
+        wake(tmp_path, waking(VALID, falls=(), rises=()))
+
+
+def test_wakeup_fails_without_bias_ready(tmp_path):
+    columns = waking(VALID)
+    columns["v(xfe.xdut.brdy)"] = np.zeros_like(columns["time"])
+    with pytest.raises(measure.MeasureError):
+        wake(tmp_path, columns)
+    del columns["v(xfe.xdut.brdy)"]
+    with pytest.raises(measure.MeasureError):
+        wake(tmp_path, columns)
 
 
 @pytest.mark.parametrize("name", ["garbled_wave.txt", "short_row_wave.txt", "absent_wave.txt"])
@@ -179,26 +305,36 @@ def test_command_line_fails_on_garbled_input(tmp_path, capsys):
         measure.main(["conversion", "garbled_wave.txt", "dc=2e-13", "vex=0.8", "period=5e-6"])
 
 
+def noise_file(path, parts="transfer_v2 summing_v2 plate_v2 cf noise_gain", values="4e-7 1e-8 2e-8 5e-13 12.4"):
+    with open(path, "w") as handle:
+        handle.write(f"frequency {parts}\n1e5 {values}\n")
+    return measure.read(path)
+
+
 def test_noise_known_answer(tmp_path):
-    with open(tmp_path / "noise.txt", "w") as handle:
-        handle.write("frequency transfer_v2 summing_v2 plate_v2 cf\n1e6 4e-7 1e-8 2e-8 5e-13\n")
-    figures = measure.noise(measure.read(tmp_path / "noise.txt"), 0.8, 5.7e-12)
+    figures = measure.noise(noise_file(tmp_path / "noise.txt"), 0.8)
     expected = math.sqrt(4e-7 + 1e-8 * 12.4**2 + 2e-8) * 5e-13 / 1.6 * 1e15
     assert figures["noise_ff"] == pytest.approx(expected, rel=1e-9)
     assert figures["frozen_mv"] == pytest.approx(math.sqrt(1e-8) * 12.4 * 1e3, rel=1e-9)
-    doubled = measure.noise(measure.read(tmp_path / "noise.txt"), 0.4, 5.7e-12)["noise_ff"]
+    assert figures["csum_pf"] == pytest.approx(5.7, rel=1e-9)
+    assert figures["noise_gain"] == pytest.approx(12.4, rel=1e-9)
+    doubled = measure.noise(noise_file(tmp_path / "noise.txt"), 0.4)["noise_ff"]
     assert doubled == pytest.approx(2 * expected, rel=1e-9)
+    larger = measure.noise(noise_file(tmp_path / "noise.txt", values="4e-7 1e-8 2e-8 5e-13 13.3"), 0.8)
+    assert larger["frozen_mv"] == pytest.approx(math.sqrt(1e-8) * 13.3 * 1e3, rel=1e-9)
+    assert larger["csum_pf"] == pytest.approx(6.15, rel=1e-9)
 
 
 def test_noise_fails_on_missing_or_negative_parts(tmp_path):
-    with open(tmp_path / "noise.txt", "w") as handle:
-        handle.write("frequency transfer_v2 summing_v2 cf\n1e6 4e-7 1e-8 5e-13\n")
     with pytest.raises(measure.MeasureError):
-        measure.noise(measure.read(tmp_path / "noise.txt"), 0.8, 5.7e-12)
-    with open(tmp_path / "noise.txt", "w") as handle:
-        handle.write("frequency transfer_v2 summing_v2 plate_v2 cf\n1e6 4e-7 -1e-8 2e-8 5e-13\n")
+        measure.noise(noise_file(tmp_path / "noise.txt", "transfer_v2 summing_v2 cf noise_gain", "4e-7 1e-8 5e-13 12.4"), 0.8)
     with pytest.raises(measure.MeasureError):
-        measure.noise(measure.read(tmp_path / "noise.txt"), 0.8, 5.7e-12)
+        measure.noise(noise_file(tmp_path / "noise.txt", "transfer_v2 summing_v2 plate_v2 cf", "4e-7 1e-8 2e-8 5e-13"), 0.8)
+    with pytest.raises(measure.MeasureError):
+        measure.noise(noise_file(tmp_path / "noise.txt", values="4e-7 -1e-8 2e-8 5e-13 12.4"), 0.8)
+    for gain in ("-12.4", "0.9"):
+        with pytest.raises(measure.MeasureError):
+            measure.noise(noise_file(tmp_path / "noise.txt", values=f"4e-7 1e-8 2e-8 5e-13 {gain}"), 0.8)
 
 
 def starting(final=5e-6, tau=0.3e-6, pd_fall=1e-6, stop=12e-6, overshoot=0.0, sign=-1):
@@ -218,6 +354,13 @@ def test_startup_known_answer(tmp_path):
     assert figures["brdy_us"] == pytest.approx(0.4, abs=0.005)
     write(tmp_path / "wave.txt", starting(tau=0.6e-6, sign=1))
     assert measure.startup(measure.read(tmp_path / "wave.txt"))["ref_start_us"] == pytest.approx(0.6 * math.log(100) + 0.001, abs=0.01)
+
+
+def test_startup_takes_the_last_rise_of_bias_ready(tmp_path):
+    columns = starting()
+    columns["v(brdy)"][(columns["time"] > 1.6e-6) & (columns["time"] < 3e-6)] = 0
+    write(tmp_path / "wave.txt", columns)
+    assert measure.startup(measure.read(tmp_path / "wave.txt"))["brdy_us"] == pytest.approx(2, abs=0.005)
 
 
 def test_startup_never_started_fails_the_limit(tmp_path):
@@ -262,10 +405,85 @@ def test_ramp_valid_level(tmp_path):
         measure.ramp(measure.read(tmp_path / "wave.txt"))
 
 
+def test_ramp_takes_the_first_rise(tmp_path):
+    columns = ramping(1.5, valid_trip=1.52)
+    vdd = columns["v(vdd)"]
+    columns["v(brdy)"] = np.where(((vdd >= 1.47) & (vdd < 1.49)) | (vdd >= 1.5), vdd, 0.0)
+    columns["v(valid)"] = np.where(((vdd >= 1.51) & (vdd < 1.515)) | (vdd >= 1.52), vdd, 0.0)
+    write(tmp_path / "wave.txt", columns)
+    figures = measure.ramp(measure.read(tmp_path / "wave.txt"))
+    assert figures["brdy_vdd_v"] == pytest.approx(1.47, abs=0.002)
+    assert figures["valid_vdd_v"] == pytest.approx(1.51, abs=0.002)
+
+
 def test_ramp_without_a_rise_fails(tmp_path):
     write(tmp_path / "wave.txt", ramping(trip=2.0))
     with pytest.raises(measure.MeasureError):
         measure.ramp(measure.read(tmp_path / "wave.txt"))
+
+
+def supplying(valid_from=30e-6, factors=None, stop=150.5e-6, valid_to=None, low=1.35):
+    """The whole front end through a supply ramp from 1.35 to 1.62 V over 100 us with pd low, the phases
+    following the supply, valid high from the given time and the output of period k at 0.64 V times
+    factors[k]."""
+    time = np.arange(0, stop, 2e-9)
+    vdd = low + (1.62 - low) * np.minimum(time / 100e-6, 1)
+    periods = int(stop / PERIOD) + 1
+    ph2 = sum(pulse(time, k * PERIOD + 2.3e-6, k * PERIOD + 4.9e-6) for k in range(periods))
+    scale = np.ones_like(time)
+    for period, factor in (factors or {}).items():
+        scale[(time >= period * PERIOD) & (time < (period + 1) * PERIOD)] = factor
+    vdiff = 0.64 * scale
+    flag = (time >= valid_from) & (time < (valid_to or 2 * stop))
+    return {"time": time, "v(vdd)": vdd, "v(ph2)": vdd * ph2, "v(outp)": 0.81 + vdiff / 2, "v(outn)": 0.81 - vdiff / 2,
+            "v(valid)": vdd * flag}
+
+
+def ramp_figures(tmp_path, columns):
+    write(tmp_path / "wave.txt", columns)
+    return measure.supplyramp(measure.read(tmp_path / "wave.txt"))
+
+
+def test_supply_ramp_known_answer(tmp_path):
+    figures = ramp_figures(tmp_path, supplying(factors={3: 0.5, 7: 1.002, 12: 0.9995}))
+    assert figures["ramp_valid_vdd_v"] == pytest.approx(1.35 + 0.27 * 34.899 / 100, abs=1e-4)
+    assert figures["ramp_valid_count"] == 24
+    assert figures["ramp_wrong_valid"] == 1
+    assert figures["ramp_error_pct"] == pytest.approx(0.2, rel=1e-6)
+    figures = ramp_figures(tmp_path, supplying(valid_from=61e-6, factors={7: 1.002, 12: 0.9985, 13: 1.0011}))
+    assert figures["ramp_valid_vdd_v"] == pytest.approx(1.35 + 0.27 * 64.899 / 100, abs=1e-4)
+    assert figures["ramp_valid_count"] == 18
+    assert figures["ramp_wrong_valid"] == 2
+
+
+def test_supply_ramp_judges_at_the_supply_of_the_moment(tmp_path):
+    # at 0.7 V a valid flag and a ph2 of 0.7 V are both high, though under half the final supply
+    figures = ramp_figures(tmp_path, supplying(valid_from=0, low=0.6, factors={1: 0.9}))
+    assert figures["ramp_wrong_valid"] == 1
+    assert figures["ramp_valid_vdd_v"] == pytest.approx(0.6 + 1.02 * 4.899 / 100, abs=1e-4)
+    assert figures["ramp_valid_count"] == 30
+
+
+def test_supply_ramp_worst_in_both_orders(tmp_path):
+    for factors in ({8: 0.998, 20: 1.0015}, {8: 1.0015, 20: 0.998}):
+        assert ramp_figures(tmp_path, supplying(factors=factors))["ramp_error_pct"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_supply_ramp_fails_without_a_valid_end(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        ramp_figures(tmp_path, supplying(valid_to=140e-6))
+    with pytest.raises(measure.MeasureError):
+        ramp_figures(tmp_path, supplying(valid_from=200e-6))
+    columns = supplying()
+    del columns["v(valid)"]
+    with pytest.raises(measure.MeasureError):
+        ramp_figures(tmp_path, columns)
+
+
+def test_supply_ramp_garbled_input_fails():
+    os.environ["SIGNOFF_DIR"] = CASES
+    with pytest.raises(measure.MeasureError):
+        measure.main(["supplyramp", "supplyramp_garbled.txt"])
 
 
 FREQUENCY = np.logspace(1, 9, 161)
@@ -307,20 +525,38 @@ def test_margin_refuses_positive_feedback_and_no_crossover():
         measure.margin(FREQUENCY, two_pole(0.5, 10, 4e6))
 
 
+def test_margin_takes_the_first_crossover():
+    # one pole, crossing at 1 MHz with 90 degrees, and a resonance at 30 MHz that lifts the loop above unity again
+    frequency = np.logspace(1, 9, 1601)
+    ratio = frequency / 30e6
+    loop = 1e5 / (1 + 1j * frequency / 10) / (1 - ratio**2 + 1j * ratio / 60)
+    assert np.count_nonzero(np.diff(np.abs(loop) >= 1)) == 3
+    crossover, phase_margin = measure.margin(frequency, loop)
+    assert crossover == pytest.approx(1e6, rel=0.01)
+    assert phase_margin == pytest.approx(90, abs=0.5)
+
+
 def test_stability_file_and_bad_files(tmp_path):
     names = ["tva", "iaa", "tvb", "iab", "tvi", "iai", "cm_back", "cm_forward", "az_forward", "az_back"]
-    loop = two_pole(1e5, 10, 4e6)
-    # a break with an ideal voltage-driven input: the current ratio is unbounded, so T is the voltage ratio
-    values = {"tva": loop, "iaa": np.full_like(loop, -1 + 1e-12), "tvb": loop, "iab": np.full_like(loop, -1 + 1e-12),
-              "tvi": loop, "iai": np.full_like(loop, -1 + 1e-12), "cm_back": -loop, "cm_forward": np.ones_like(loop),
-              "az_forward": np.ones_like(loop), "az_back": -loop}
+    second = {"pm_deg": 4e6, "pm_az_deg": 1e6, "pm_icm_deg": 2e6, "pm_cm_deg": 8e6, "pm_icm_az_deg": 0.5e6}
+    loops = {name: two_pole(1e5, 10, pole) for name, pole in second.items()}
+    # 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti), met with Tv = Ti = 2 T + 1, so each break needs both of its injections
+    values = {}
+    for voltage, current, name in (("tva", "iaa", "pm_deg"), ("tvb", "iab", "pm_az_deg"), ("tvi", "iai", "pm_icm_deg")):
+        values[voltage] = 2 * loops[name] + 1
+        values[current] = -values[voltage] / (1 + values[voltage])
+    values.update({"cm_forward": 2 * np.ones_like(FREQUENCY), "cm_back": -loops["pm_cm_deg"] / 2,
+                   "az_forward": -loops["pm_icm_az_deg"] / 4, "az_back": 4 * np.ones_like(FREQUENCY)})
     with open(tmp_path / "loops.txt", "w") as handle:
         handle.write("frequency " + " ".join(f"{name} {name}" for name in names) + "\n")
         for index, frequency in enumerate(FREQUENCY):
             handle.write(f"{frequency:.9e} " + " ".join(f"{values[name][index].real:.12e} {values[name][index].imag:.12e}" for name in names) + "\n")
     figures = measure.stability(measure.read_ac(tmp_path / "loops.txt"))
-    for name in ("pm_deg", "pm_az_deg", "pm_cm_deg", "pm_icm_deg", "pm_icm_az_deg"):
-        assert figures[name] == pytest.approx(76.3, abs=0.5)
+    for name, pole in second.items():
+        crossover, expected = measure.margin(FREQUENCY, loops[name])
+        assert figures[name] == pytest.approx(expected, abs=0.05)
+        assert figures[name.replace("pm_", "fc_").replace("_deg", "_hz")] == pytest.approx(crossover, rel=1e-3)
+    assert len({round(figures[name]) for name in second}) == len(second)
     with open(tmp_path / "loops.txt", "w") as handle:
         handle.write("frequency tva tva iaa\n1 1 0 1\n2 1 0 1\n")
     with pytest.raises(measure.MeasureError):
