@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 580 100 580 {}
-L 4 -100 -20 -100 580 {}
-L 4 100 -20 100 580 {}
+L 4 -100 660 100 660 {}
+L 4 -100 -20 -100 660 {}
+L 4 100 -20 100 660 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 4 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -42,17 +42,23 @@ T {P1E} -95 314 0 0 0.2 0.2 {}
 B 5 -122.5 357.5 -117.5 362.5 {name=P1EB dir=in}
 L 4 -120 360 -100 360 {}
 T {P1EB} -95 354 0 0 0.2 0.2 {}
-B 5 -122.5 397.5 -117.5 402.5 {name=P2 dir=in}
+B 5 -122.5 397.5 -117.5 402.5 {name=P1 dir=in}
 L 4 -120 400 -100 400 {}
-T {P2} -95 394 0 0 0.2 0.2 {}
-B 5 -122.5 437.5 -117.5 442.5 {name=P2B dir=in}
+T {P1} -95 394 0 0 0.2 0.2 {}
+B 5 -122.5 437.5 -117.5 442.5 {name=P1B dir=in}
 L 4 -120 440 -100 440 {}
-T {P2B} -95 434 0 0 0.2 0.2 {}
-B 5 -122.5 477.5 -117.5 482.5 {name=HOLD dir=in}
+T {P1B} -95 434 0 0 0.2 0.2 {}
+B 5 -122.5 477.5 -117.5 482.5 {name=P2 dir=in}
 L 4 -120 480 -100 480 {}
-T {HOLD} -95 474 0 0 0.2 0.2 {}
-B 5 -122.5 517.5 -117.5 522.5 {name=HOLDB dir=in}
+T {P2} -95 474 0 0 0.2 0.2 {}
+B 5 -122.5 517.5 -117.5 522.5 {name=P2B dir=in}
 L 4 -120 520 -100 520 {}
-T {HOLDB} -95 514 0 0 0.2 0.2 {}
-T {@symname} -40 585 0 0 0.25 0.25 {}
+T {P2B} -95 514 0 0 0.2 0.2 {}
+B 5 -122.5 557.5 -117.5 562.5 {name=HOLD dir=in}
+L 4 -120 560 -100 560 {}
+T {HOLD} -95 554 0 0 0.2 0.2 {}
+B 5 -122.5 597.5 -117.5 602.5 {name=HOLDB dir=in}
+L 4 -120 600 -100 600 {}
+T {HOLDB} -95 594 0 0 0.2 0.2 {}
+T {@symname} -40 665 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

@@ -8,15 +8,24 @@ port in VCN
 port in VCP
 port in P1E
 port in P1EB
+port in P1
+port in P1B
 port in P2
 port in P2B
 port in HOLD
 port in HOLDB
 
 # tail sample and autozero
+# the autozero switch is a t whose middle is held in ph2, because 1.4 fF from icm across a plain switch moved the
+# summing-node common mode by 1.3 mV on the drawn core; the inv side opens on p1e, and the icm side and the hold
+# change on p1 50 ns later, so that neither edge moves inv
 device CS cap_mim_m3_1 {c0 INV c1 TAIL} {W 22.2 L 22.2 MF 1} {tail sample, 1 pF against leakage drift}
-device MZN nfet_01v8_lvt {D INV G P1E S ICM B VSS} {W 0.84 L 0.15 nf 1} {autozero}
-device MZP pfet_01v8_lvt {D INV G P1EB S ICM B VDD} {W 0.84 L 0.35 nf 1} {autozero}
+device MZN nfet_01v8_lvt {D INV G P1E S AZM B VSS} {W 0.84 L 0.15 nf 1} {autozero}
+device MZP pfet_01v8_lvt {D INV G P1EB S AZM B VDD} {W 0.84 L 0.35 nf 1} {autozero}
+device MYN nfet_01v8_lvt {D AZM G P1 S ICM B VSS} {W 0.84 L 0.15 nf 1} {icm side of the t, opens on p1 after the inv side}
+device MYP pfet_01v8_lvt {D AZM G P1B S ICM B VDD} {W 0.84 L 0.35 nf 1} {icm side of the t, opens on p1 after the inv side}
+device MGN nfet_01v8_lvt {D AZM G P1B S VCP B VSS} {W 0.42 L 0.15 nf 1} {holds the middle of the t near icm's autozero level}
+device MGP pfet_01v8_lvt {D AZM G P1 S VCP B VDD} {W 0.42 L 0.35 nf 1} {holds the middle of the t near icm's autozero level}
 device MDN nfet_01v8_lvt {D INV G P1EB S INV B VSS} {W 0.42 L 0.15 nf 1} {half-size dummy of mzn}
 device MDP pfet_01v8_lvt {D INV G P1E S INV B VDD} {W 0.42 L 0.35 nf 1} {half-size dummy of mzp}
 

@@ -15,14 +15,14 @@ note {every cascode gate is driven by a booster of its own, which holds the sink
 
 # input pair and tail
 device MT nfet_01v8_lvt {D TAIL G VBN S VSS B VSS} {W 16 L 1 nf 4} {4 units, gp result}
-device M1 nfet_01v8_lvt {D FOLDN G INP S TAIL B VSS} {W 32 L 1 nf 8} {8 fingers, gp result}
-device M2 nfet_01v8_lvt {D FOLDP G INN S TAIL B VSS} {W 32 L 1 nf 8} {8 fingers, gp result}
+device M1 nfet_01v8_lvt {D FOLDN G INP S TAIL B VSS} {W 96 L 1 nf 24} {24 fingers, gp result}
+device M2 nfet_01v8_lvt {D FOLDP G INN S TAIL B VSS} {W 96 L 1 nf 24} {24 fingers, gp result}
 
 # pmos sources and cascodes
 device MP1 pfet_01v8_lvt {D FOLDN G VBP S VDD B VDD} {W 32 L 1 nf 4} {4 units, half tail plus sink}
 device MP2 pfet_01v8_lvt {D FOLDP G VBP S VDD B VDD} {W 32 L 1 nf 4} {4 units, half tail plus sink}
-device MPC1 pfet_01v8_lvt {D OUTN G PGATEN S FOLDN B FOLDN} {W 88 L 1 nf 11} {11 fingers, gp result, own well}
-device MPC2 pfet_01v8_lvt {D OUTP G PGATEP S FOLDP B FOLDP} {W 88 L 1 nf 11} {11 fingers, gp result, own well}
+device MPC1 pfet_01v8_lvt {D OUTN G PGATEN S FOLDN B FOLDN} {W 40 L 1 nf 5} {5 fingers, gp result, own well}
+device MPC2 pfet_01v8_lvt {D OUTP G PGATEP S FOLDP B FOLDP} {W 40 L 1 nf 5} {5 fingers, gp result, own well}
 
 # nmos cascodes and sinks
 device MNC1 nfet_01v8_lvt {D OUTN G NGATEN S SINKN B VSS} {W 16 L 0.5 nf 4} {4 fingers, gp result}
@@ -35,26 +35,26 @@ device MN4 nfet_01v8_lvt {D SINKP G CMC S VSS B VSS} {W 4 L 1 nf 1} {1 unit on c
 # nmos cascode boosters
 # the inputs are long and narrow, so their source sits a full vsd above the cascode gate
 device MBT1 pfet_01v8_lvt {D NTAILN G VBP S VDD B VDD} {W 4 L 1 nf 1} {half unit}
-device MBA1 pfet_01v8_lvt {D NGATEN G SINKN S NTAILN B VDD} {W 1 L 2 nf 1} {senses the sink}
-device MBB1 pfet_01v8_lvt {D NMIRN G VNS S NTAILN B VDD} {W 1 L 2 nf 1} {sink reference}
-device MBD1 nfet_01v8_lvt {D NMIRN G NMIRN S VSS B VSS} {W 2 L 2 nf 1} {mirror diode}
-device MBM1 nfet_01v8_lvt {D NGATEN G NMIRN S VSS B VSS} {W 2 L 2 nf 1} {mirror output}
+device MBA1 pfet_01v8 {D NGATEN G SINKN S NTAILN B VDD} {W 2 L 1 nf 1} {senses the sink}
+device MBB1 pfet_01v8 {D NMIRN G VNS S NTAILN B VDD} {W 2 L 1 nf 1} {sink reference}
+device MBD1 nfet_01v8_lvt {D NMIRN G NMIRN S VSS B VSS} {W 4 L 4 nf 1} {mirror diode}
+device MBM1 nfet_01v8_lvt {D NGATEN G NMIRN S VSS B VSS} {W 4 L 4 nf 1} {mirror output}
 device MBT2 pfet_01v8_lvt {D NTAILP G VBP S VDD B VDD} {W 4 L 1 nf 1} {half unit}
-device MBA2 pfet_01v8_lvt {D NGATEP G SINKP S NTAILP B VDD} {W 1 L 2 nf 1} {senses the sink}
-device MBB2 pfet_01v8_lvt {D NMIRP G VNS S NTAILP B VDD} {W 1 L 2 nf 1} {sink reference}
-device MBD2 nfet_01v8_lvt {D NMIRP G NMIRP S VSS B VSS} {W 2 L 2 nf 1} {mirror diode}
-device MBM2 nfet_01v8_lvt {D NGATEP G NMIRP S VSS B VSS} {W 2 L 2 nf 1} {mirror output}
+device MBA2 pfet_01v8 {D NGATEP G SINKP S NTAILP B VDD} {W 2 L 1 nf 1} {senses the sink}
+device MBB2 pfet_01v8 {D NMIRP G VNS S NTAILP B VDD} {W 2 L 1 nf 1} {sink reference}
+device MBD2 nfet_01v8_lvt {D NMIRP G NMIRP S VSS B VSS} {W 4 L 4 nf 1} {mirror diode}
+device MBM2 nfet_01v8_lvt {D NGATEP G NMIRP S VSS B VSS} {W 4 L 4 nf 1} {mirror output}
 
 # pmos cascode boosters
 # standard-vt inputs, so their vgs exceeds the cascode's vsg and leaves the output headroom
 device MQT1 nfet_01v8_lvt {D PTAILN G VBN S VSS B VSS} {W 2 L 1 nf 1} {half unit}
 device MQA1 nfet_01v8 {D PGATEN G FOLDN S PTAILN B VSS} {W 4 L 2 nf 1} {senses the fold node}
 device MQB1 nfet_01v8 {D PMIRN G VPS S PTAILN B VSS} {W 4 L 2 nf 1} {fold reference}
-device MQD1 pfet_01v8_lvt {D PMIRN G PMIRN S VDD B VDD} {W 2 L 2 nf 1} {mirror diode}
-device MQM1 pfet_01v8_lvt {D PGATEN G PMIRN S VDD B VDD} {W 2 L 2 nf 1} {mirror output}
+device MQD1 pfet_01v8_lvt {D PMIRN G PMIRN S VDD B VDD} {W 4 L 4 nf 1} {mirror diode}
+device MQM1 pfet_01v8_lvt {D PGATEN G PMIRN S VDD B VDD} {W 4 L 4 nf 1} {mirror output}
 device MQT2 nfet_01v8_lvt {D PTAILP G VBN S VSS B VSS} {W 2 L 1 nf 1} {half unit}
 device MQA2 nfet_01v8 {D PGATEP G FOLDP S PTAILP B VSS} {W 4 L 2 nf 1} {senses the fold node}
 device MQB2 nfet_01v8 {D PMIRP G VPS S PTAILP B VSS} {W 4 L 2 nf 1} {fold reference}
-device MQD2 pfet_01v8_lvt {D PMIRP G PMIRP S VDD B VDD} {W 2 L 2 nf 1} {mirror diode}
-device MQM2 pfet_01v8_lvt {D PGATEP G PMIRP S VDD B VDD} {W 2 L 2 nf 1} {mirror output}
+device MQD2 pfet_01v8_lvt {D PMIRP G PMIRP S VDD B VDD} {W 4 L 4 nf 1} {mirror diode}
+device MQM2 pfet_01v8_lvt {D PGATEP G PMIRP S VDD B VDD} {W 4 L 4 nf 1} {mirror output}
 

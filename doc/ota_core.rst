@@ -67,14 +67,15 @@ A 1 pF MIM capacitor connects TAIL to the inverting input (INV) of a two-stage M
 
 The first stage is a pfet_01v8_lvt pair in weak inversion on one PMOS unit (5 uA) with a cascoded NMOS mirror, whose cascodes take VCN. The second stage is an nfet_01v8_lvt common source on three PMOS units (15 uA) with cascodes on VCP, so the block draws 20 uA. The loop from ICM through Cicm back to TAIL has an attenuation of about 0.055, so the amplifier's own crossover is kept near 13 MHz by a 0.4 pF Miller capacitor. In autozero the amplifier is in unity gain instead, so a second Miller capacitor of 2.6 pF is switched in parallel while P1E is high.
 
-The autozero gate is made of lvt devices, because ordinary devices do not conduct at mid-supply at ss_cold, and it carries half-size dummies on INV to cancel its charge injection. Leakage into INV at 125 C makes TAIL drift in PH2, by 0.025 mV/us at ss_hot with the 1 pF sampling capacitor.
+The autozero switch is a T of two lvt transmission gates, because ordinary devices do not conduct at mid-supply at ss_cold. The INV side (MZN, MZP) opens on P1E and carries half-size dummies on INV to cancel its charge injection. The ICM side (MYN, MYP) opens on P1, 50 ns later, and at the same edge MGN and MGP hold the T's middle node AZM at VCP, near ICM's autozero level, until the next PH1. ICM moves by up to 0.6 V in PH2, and across a single gate the drawn core coupled 1.4 fF of it into the floating INV, which moved the summing-node common mode by 1.3 mV. With the middle held, ICM couples only into AZM. The drawn core keeps AZM between VSS tracks, because 2.9 fF from AZM to the CMFB's refresh plate TOPP took the shift to -1.7 mV at ss_cold. Leakage into INV at 125 C makes TAIL drift in PH2, by 0.025 mV/us at ss_hot with the 1 pF sampling capacitor.
 
 =============  ==================  =========================  ===================================
 Device         Kit device          Size (W / L in um, nf)     Reason
 =============  ==================  =========================  ===================================
 CS             cap_mim_m3_1        22.2 x 22.2                tail sample, 1 pF against drift
-MZN            nfet_01v8_lvt       0.84 / 0.15, 1             autozero
-MZP            pfet_01v8_lvt       0.84 / 0.35, 1             autozero
+MZN, MYN       nfet_01v8_lvt       0.84 / 0.15, 1             autozero, INV and ICM sides of the T
+MZP, MYP       pfet_01v8_lvt       0.84 / 0.35, 1             autozero, INV and ICM sides of the T
+MGN, MGP       lvt                 0.42 / 0.15 and 0.35, 1    hold of the T's middle at VCP
 MDN, MDP       lvt                 0.42 / 0.15 and 0.35, 1    half-size dummies
 MT             pfet_01v8_lvt       8 / 1, 1                   first stage, 1 unit
 MA, MB         pfet_01v8_lvt       16 / 1, 2                  pair, weak inversion for headroom

@@ -24,7 +24,7 @@ set labelled {CMC xicmfb_INV}
 # the summing nodes, the outputs, cmc and the floating icmfb input get vss tracks and columns on both sides,
 # and that input a column on the right
 # the other columns lie on the side where their net's tracks lie
-set screened {INP INN OUTP CMC OUTN xicmfb_INV}
+set screened {INP INN OUTP CMC OUTN xicmfb_INV xicmfb_AZM}
 set right_side {xicmfb_INV}
 
 # spacing between ring lines, escapes outside a device's ring, channel tracks

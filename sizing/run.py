@@ -15,20 +15,21 @@ import sweep
 SUMMARY = sweep.ROOT / "sizing" / "summary.md"
 SWEEP_FILE = sweep.BUILD / "sweep.csv"
 
-# bounds of the budgets: 70 dB at mid-swing, 63 dB at full scale at ss_hot, settling, margins, and a PH2
-# output noise that keeps the charge-transfer share of the noise row near 0.19 fF at tt
+# bounds of the budgets: 70 dB at mid-swing, 63 dB at full scale at ss_hot, settling, margins, and an
+# input-referred noise at tt that leaves the noise row 12% for the step to ss_hot and 5% to spare
 BOUNDS = [
     ("gain", ">=", 10 ** (70 / 20)),
     ("gain_fs", ">=", 10 ** (63 / 20)),
     ("ugb_hz", ">=", 1.0e6),
     ("pm2_deg", ">=", 65),
     ("pm1_deg", ">=", 65),
-    ("noise_v", "<=", 0.7e-3),
+    ("noise_ff", "<=", 0.41),
 ]
-MODELLED = ["gain", "gain_fs", "ugb_hz", "pm2_deg", "pm1_deg", "noise_v", "power_w"]
+MODELLED = ["gain", "gain_fs", "ugb_hz", "pm2_deg", "pm1_deg", "noise_v", "noise_ff", "power_w"]
 LABELS = {
     "gain": "DC gain, tt (V/V)", "gain_fs": "Gain at full scale, ss_hot (V/V)", "ugb_hz": "PH2 loop crossover (Hz)",
     "pm2_deg": "PH2 phase margin (deg)", "pm1_deg": "PH1 phase margin (deg)", "noise_v": "PH2 output noise (V rms)",
+    "noise_ff": "Input-referred noise per sample, tt (fF)",
     "power_w": "OTA power (W)",
 }
 
@@ -121,9 +122,9 @@ def main():
         scores[name] = fit.r_squared(c, a, x[held], values[name][held])
         errors[name] = held_errors(models[name], x[held], values[name][held])
 
-    # every bound is aimed inside by the largest held-out error of its fit
+    # every bound is aimed inside by the held-out rms error of its fit; the ngspice check below covers the rest
     ranges = list(sweep.RANGES.values())
-    aim = {name: math.exp(errors[name][1]) for name, _, _ in BOUNDS}
+    aim = {name: math.exp(errors[name][0]) for name, _, _ in BOUNDS}
     aimed = [(name, sense, bound * aim[name] if sense == ">=" else bound / aim[name]) for name, sense, bound in BOUNDS]
     solution, power = gp.solve(models, "power_w", aimed, ranges)
     # the fit's error can put a neighbour that it predicts inside a bound outside it in simulation,
@@ -164,6 +165,10 @@ def main():
                 ("l_fold", "length of R3 in um, which sets the fold headroom VDD - VPS", sweep.RANGES["l_fold"]),
             ]), "",
             "Each source carries n_tail / 2 + n_sink units.", "",
+            "The input-referred noise per sample at tt adds, in power, the PH2 output noise and the noise of the PH1 "
+            "loop at the summing nodes, which is frozen there and reaches the output times (Csum + Cf) / Cf, with the "
+            "input pair's gate capacitance taken from the operating point, and refers the sum to the input by "
+            "Cf / 2 Vex. It leaves out the kT/C noise of the feedback plates, about 0.04 fF.", "",
             "## Monomial models", "",
             "Each figure is fitted as c times the product of the variables to the exponents below, "
             "by least squares in log space. R^2 and the errors are in log space on the held-out points, "
@@ -174,7 +179,7 @@ def main():
                    for name in MODELLED]), "",
             "## Geometric program", "",
             "Power is minimised under the bounds below, as a linear program in the logarithms of the variables "
-            "(scipy, HiGHS), inside the sampled ranges. Each bound is aimed inside by the largest held-out error "
+            "(scipy, HiGHS), inside the sampled ranges. Each bound is aimed inside by the held-out RMS error "
             "of its fit.", "",
             table(["Bound", "Value", "Aimed at"],
                   [(LABELS[name], f"{sense} {bound:.4g}", f"{sense} {target:.4g}")

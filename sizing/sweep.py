@@ -23,7 +23,10 @@ FULL_SCALE = 0.904
 
 # sampled ranges (log-uniform), whole units or fingers, and the fold resistor length in um
 RANGES = {"f_in": (4, 24), "n_tail": (4, 16), "n_sink": (2, 4), "f_pc": (2, 12), "f_nc": (4, 16), "l_fold": (18, 34)}
-TT_FIGURES = ["gain_db", "ugb_hz", "pm2_deg", "pm1_deg", "noise_v", "power_w"]
+TT_FIGURES = ["gain_db", "ugb_hz", "pm2_deg", "pm1_deg", "noise_v", "power_w", "noise_ff"]
+# capacitance on each summing node besides the input pair's gate: sensor, cref, cicm, wiring and cf, and cf
+SUMMING_FIXED = 2e-12 + 1.98e-12 + 0.39e-12 + 1.3e-12
+FEEDBACK = 0.49e-12
 HOT_FIGURES = ["gain_fs_db", "margin_fs_v"]
 FIGURES = TT_FIGURES + HOT_FIGURES
 
@@ -143,9 +146,11 @@ def parameters(sizes):
 def control_tt(samples, first, vdd):
     s = ".control\nset num_threads=1\noption reltol=1e-4\n"
     for index, sizes in enumerate(samples, first):
-        s += "".join(f"unset {name}\n" for name in TT_FIGURES)
+        s += "".join(f"unset {name}\n" for name in TT_FIGURES + ["cin_f"])
         s += parameters(sizes) + "op\n"
         s += f"let power = -{vdd}*i(vdda2)\n"
+        s += "let cin = @m.xota2.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg]\n"
+        s += keep("cin_f", "cin")
         s += keep("power_w", "power")
         s += injection("voltage") + "ac dec 10 10 1e9\n"
         s += "set run1 = $curplot\n"
@@ -157,6 +162,11 @@ def control_tt(samples, first, vdd):
         s += injection("voltage")
         s += "noise v(outp2,outn2) vjp2 dec 10 1e4 1e9\n"
         s += keep("noise_v", "onoise_total")
+        # the ph1 noise frozen on the summing nodes reaches the output times (csum + cf) / cf
+        s += "noise v(xp1,xn1) vjp1 dec 10 1e4 1e9\n"
+        s += f"let gain1 = ({SUMMING_FIXED} + {FEEDBACK} + $cin_f) / {FEEDBACK}\n"
+        s += f"let perchip = sqrt($noise_v^2 + (onoise_total * gain1)^2) * {FEEDBACK} / 1.6 * 1e15\n"
+        s += keep("noise_ff", "perchip")
         s += f"echo \"sample {index} " + " ".join(f"{n}=${n}" for n in TT_FIGURES) + "\"\n"
         s += "destroy all\n"
     s += ".endc\n"

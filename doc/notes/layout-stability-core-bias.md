@@ -1,11 +1,11 @@
-# stability_core is not judged while the bias block has no layout
+# stability_core was not judged while the bias block has no layout
 
-`signoff run` on the ota_core configuration reports the row as `bias has no layout yet; met on the schematic`, although every run uses the extracted core.
+`signoff run` on the ota_core configuration reported the row as `bias has no layout yet; met on the schematic`, although every run used the extracted core.
 
 ## Cause
 
-The core's stability bench takes VBN, VBP, VCN, VCP, VNS and VPS from the bias block, as the macro does. The bias block is listed as a cell with no layout, so the row holds a schematic, and signoff does not count it as met on extracted netlists.
+The core's stability bench takes VBN, VBP, VCN, VCP, VNS and VPS from the bias block, as the macro does. With the bias block listed as a cell with no layout, the row held a schematic, and signoff did not count it as met on extracted netlists.
 
 ## Fix
 
-None yet. The row is listed as pending until the bias block is drawn, and the item stability_core/schematic records its values at the four corners.
+The core's configuration lists ota_core alone, and its stability bench includes the bias block's schematic (build/xschem/bias.spice) as a fixture of the bench, the way it includes its sensor, switches and loads. The row is then judged on the extracted core, and signoff notes the bench's kit devices that are in no layout.
