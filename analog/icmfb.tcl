@@ -24,8 +24,7 @@ device MZN nfet_01v8_lvt {D INV G P1E S AZM B VSS} {W 0.84 L 0.15 nf 1} {autozer
 device MZP pfet_01v8_lvt {D INV G P1EB S AZM B VDD} {W 0.84 L 0.35 nf 1} {autozero}
 device MYN nfet_01v8_lvt {D AZM G P1 S ICM B VSS} {W 0.84 L 0.15 nf 1} {icm side of the t, opens on p1 after the inv side}
 device MYP pfet_01v8_lvt {D AZM G P1B S ICM B VDD} {W 0.84 L 0.35 nf 1} {icm side of the t, opens on p1 after the inv side}
-device MGN nfet_01v8_lvt {D AZM G P1B S VCP B VSS} {W 0.42 L 0.15 nf 1} {holds the middle of the t near icm's autozero level}
-device MGP pfet_01v8_lvt {D AZM G P1 S VCP B VDD} {W 0.42 L 0.35 nf 1} {holds the middle of the t near icm's autozero level}
+device MG nfet_01v8 {D AZM G P1B S VCP B VSS} {W 0.42 L 0.5 nf 1} {holds the middle of the t near icm's autozero level, long for sleep leakage}
 device MDN nfet_01v8_lvt {D INV G P1EB S INV B VSS} {W 0.42 L 0.15 nf 1} {half-size dummy of mzn}
 device MDP pfet_01v8_lvt {D INV G P1E S INV B VDD} {W 0.42 L 0.35 nf 1} {half-size dummy of mzp}
 

@@ -67,7 +67,7 @@ A 1 pF MIM capacitor connects TAIL to the inverting input (INV) of a two-stage M
 
 The first stage is a pfet_01v8_lvt pair in weak inversion on one PMOS unit (5 uA) with a cascoded NMOS mirror, whose cascodes take VCN. The second stage is an nfet_01v8_lvt common source on three PMOS units (15 uA) with cascodes on VCP, so the block draws 20 uA. The loop from ICM through Cicm back to TAIL has an attenuation of about 0.055, so the amplifier's own crossover is kept near 13 MHz by a 0.4 pF Miller capacitor. In autozero the amplifier is in unity gain instead, so a second Miller capacitor of 2.6 pF is switched in parallel while P1E is high.
 
-The autozero switch is a T of two lvt transmission gates, because ordinary devices do not conduct at mid-supply at ss_cold. The INV side (MZN, MZP) opens on P1E and carries half-size dummies on INV to cancel its charge injection. The ICM side (MYN, MYP) opens on P1, 50 ns later, and at the same edge MGN and MGP hold the T's middle node AZM at VCP, near ICM's autozero level, until the next PH1. ICM moves by up to 0.6 V in PH2, and across a single gate the drawn core coupled 1.4 fF of it into the floating INV, which moved the summing-node common mode by 1.3 mV. With the middle held, ICM couples only into AZM. The drawn core keeps AZM between VSS tracks, because 2.9 fF from AZM to the CMFB's refresh plate TOPP took the shift to -1.7 mV at ss_cold. Leakage into INV at 125 C makes TAIL drift in PH2, by 0.025 mV/us at ss_hot with the 1 pF sampling capacitor.
+The autozero switch is a T of two lvt transmission gates, because ordinary devices do not conduct at mid-supply at ss_cold. The INV side (MZN, MZP) opens on P1E and carries half-size dummies on INV to cancel its charge injection. The ICM side (MYN, MYP) opens on P1, 50 ns later, and at the same edge MG, an nfet_01v8 of 0.5 um length, holds the T's middle node AZM at VCP, near ICM's autozero level, until the next PH1. ICM moves by up to 0.6 V in PH2, and across a single gate the drawn core coupled 1.4 fF of it into the floating INV, which moved the summing-node common mode by 1.3 mV. With the middle held, ICM couples only into AZM. The drawn core keeps AZM between VSS tracks, because 2.9 fF from AZM to the CMFB's refresh plate TOPP took the shift to -1.7 mV at ss_cold. Leakage into INV at 125 C makes TAIL drift in PH2, by 0.025 mV/us at ss_hot with the 1 pF sampling capacitor.
 
 =============  ==================  =========================  ===================================
 Device         Kit device          Size (W / L in um, nf)     Reason
@@ -75,7 +75,7 @@ Device         Kit device          Size (W / L in um, nf)     Reason
 CS             cap_mim_m3_1        22.2 x 22.2                tail sample, 1 pF against drift
 MZN, MYN       nfet_01v8_lvt       0.84 / 0.15, 1             autozero, INV and ICM sides of the T
 MZP, MYP       pfet_01v8_lvt       0.84 / 0.35, 1             autozero, INV and ICM sides of the T
-MGN, MGP       lvt                 0.42 / 0.15 and 0.35, 1    hold of the T's middle at VCP
+MG             nfet_01v8           0.42 / 0.5, 1              hold of the T's middle at VCP, long for sleep leakage
 MDN, MDP       lvt                 0.42 / 0.15 and 0.35, 1    half-size dummies
 MT             pfet_01v8_lvt       8 / 1, 1                   first stage, 1 unit
 MA, MB         pfet_01v8_lvt       16 / 1, 2                  pair, weak inversion for headroom
@@ -138,9 +138,9 @@ The CMC and ICMFB input nets are labelled in the top cell of the drawn core. On 
 Layout
 ------
 
-layout/ota_core.tcl draws the core in Magic from the kit's own device generators (magic::gencell). It reads the devices, their sizes and their nets from the three block descriptions and netlist/ota_core.spice, and holds the placement plan itself: the rows, the pairs that are interleaved, and the fingers of each placed unit. It stops with an error when a device is left unplaced or a finger count does not divide into its units. The OTA's rows run from the input pair up. The pair M1 and M2 is a common-centroid ABBA of 4-finger units with a dummy finger at each end, shorted to VSS. The sources, the cascodes and the boosters are interdigitated or mirrored pair by pair about the pair's axis, and each PMOS cascode unit has its own n-well tied to its source. The CMFB devices sit in mirrored pairs with the ICMFB's between them, and the capacitors lie in three rows, each symmetric about the axis. Every device has the kit's guard ring, and the whole core sits inside a substrate ring.
+layout/ota_core.tcl draws the core in Magic from the kit's own device generators (magic::gencell). It reads the devices, their sizes and their nets from the three block descriptions and netlist/ota_core.spice, and holds the placement plan itself: the rows, the pairs that are interleaved, and the fingers of each placed unit. It stops with an error when a device is left unplaced or a finger count does not divide into its units. The OTA's rows run from the input pair up. The pair M1 and M2 is a common-centroid ABBA of 4-finger units (six a device) with a dummy finger at each end, shorted to VSS. The sources, the cascodes and the boosters are interdigitated or mirrored pair by pair about the pair's axis, and each PMOS cascode unit has its own n-well tied to its source. The CMFB devices sit in mirrored pairs with the ICMFB's between them, and the capacitors lie in three rows, each symmetric about the axis. Every device has the kit's guard ring, and the whole core sits inside a substrate ring.
 
-Each terminal rises on metal3 to a metal2 track in the channel above its row, and the tracks join through side columns. The summing nodes, the outputs, CMC and the ICMFB input run between VSS tracks and columns, because each femtofarad from a summing node to an output adds to Cf. The first routing coupled CMC 8.4 fF to OUTN and 5.7 fF to OUTP, and that imbalance made the ICMFB's PH2 loop fail the stability bench's check of negative feedback at 1 kHz. The escapes right of the axis are therefore mirrored, and each net's column lies on the side of its tracks.
+Each terminal rises on metal3 to a metal2 track in the channel above its row, and the tracks join through side columns. The summing nodes, the outputs, CMC, the ICMFB input and the middle of its autozero T run between VSS tracks and columns, because each femtofarad from a summing node to an output adds to Cf, and each from ICM or a clock into the floating ICMFB input moves the summing-node common mode (see the ICMFB). The first routing coupled CMC 8.4 fF to OUTN and 5.7 fF to OUTP, and that imbalance made the ICMFB's PH2 loop fail the stability bench's check of negative feedback at 1 kHz. The escapes right of the axis are therefore mirrored, and each net's column lies on the side of its tracks.
 
 ``make layout`` writes build/layout/ota_core.gds and the schematic it is compared with, the three leaves and netlist/ota_core.spice. doc/ota_core_layout.png is drawn from the GDS by layout/render.py (``make doc/ota_core_layout.png``).
 
@@ -149,11 +149,11 @@ Figure (``signoff run signoff/ota_core.toml``)     Value
 ================================================  ===========================
 DRC, the kit's KLayout deck and Magic's rules      no violation
 LVS                                                match
-Area                                               42,728 um\ :sup:`2` (166.7 um by 256.3 um)
-Extracted wiring capacitance                       2,079 fF
+Area                                               45,722 um\ :sup:`2` (174.7 um by 261.7 um)
+Extracted wiring capacitance                       2,205 fF
 INP or INN to OUTP or OUTN                         0 fF
 CMC to OUTP, to OUTN                               6.26 fF, 6.48 fF
-stability_core (pm_deg, four corners)              86.1 to 86.4 deg
+stability_core (pm_deg, four corners)              86.7 to 87.0 deg
 ================================================  ===========================
 
 Magic also extracts the metal4 over metal3 of each MIM as wiring capacitance, about 10% of the capacitor (132 fF on CA, 46 fF on CS). The core's own stability bench, benches/core_stability.sp, holds the extracted core in the charge-transfer configuration with its feedback network and loads, and includes the bias block's schematic for the bias lines, because the bias block is not drawn. tests/faults/layout_pair_pins.patch is a deliberate slip of the layout script, in which the drain of one unit of every interleaved pair is wired to its partner's drain, and LVS fails on it.
