@@ -33,7 +33,7 @@ device MN3 nfet_01v8_lvt {D SINKN G CMC S VSS B VSS} {W 4 L 1 nf 1} {1 unit on c
 device MN4 nfet_01v8_lvt {D SINKP G CMC S VSS B VSS} {W 4 L 1 nf 1} {1 unit on cmc, gp result}
 
 # nmos cascode boosters
-# the inputs are long and narrow, so their source sits a full vsd above the cascode gate
+# standard-vt inputs, so their source sits a full vsd above the cascode gate at ff and 125 c
 device MBT1 pfet_01v8_lvt {D NTAILN G VBP S VDD B VDD} {W 4 L 1 nf 1} {half unit}
 device MBA1 pfet_01v8 {D NGATEN G SINKN S NTAILN B VDD} {W 2 L 1 nf 1} {senses the sink}
 device MBB1 pfet_01v8 {D NMIRN G VNS S NTAILN B VDD} {W 2 L 1 nf 1} {sink reference}

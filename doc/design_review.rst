@@ -158,7 +158,9 @@ own rows). No limit was eased for any finding.
        0.217 V in the worst of ten mismatch samples. ICM's range in PH2 is judged as a figure
        of the conversion bench, which runs on the extracted core too.
      - Project rows icmfb_low (at least 0.19 V, the VDS,sat of M5 at ss_hot with 50 mV to
-       spare) and icmfb_high (supply less ICM at least 0.53 V, for M6 and MC6).
+       spare) and icmfb_high, icmfb_high_ff, icmfb_high_tt and icmfb_high_cold (supply less
+       ICM at least the VDS,sat of M6 and MC6 at that corner with 50 mV to spare: 0.53, 0.49,
+       0.37 and 0.22 V).
    * - The kit's MIM generator clamps a capacitor over 30 um a side without an error, and a
        bench that probes or holds an inner net of the drawn core lands on a new, floating
        node when extraction has renamed it.

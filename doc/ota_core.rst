@@ -28,7 +28,7 @@ The input pair is nfet_01v8_lvt in weak inversion, on a tail of NMOS bias units.
 
 Every cascode gate is driven by a booster of its own. The NMOS booster of each side is a pfet_01v8_lvt pair with an NMOS mirror load on half a PMOS unit. It compares the sink with VNS and drives the NMOS cascode's gate, so the sink is held at VNS (0.18 V at tt, 0.23 V at ss_hot) and the output resistance of the branch is the sink's times the cascode's gm·ro times the booster's gain. The PMOS booster is the mirror image, an nfet_01v8 pair with a PMOS mirror load on half an NMOS unit, which holds the fold node at VPS (0.14 V below VDD at tt, 0.19 V at ss_hot). VNS and VPS are drops of the unit current on resistors of the bias block, so they follow the overdrive of the units over the corners.
 
-The boosters are there because plain cascodes cannot keep their gain at full scale. At ss_hot with dC = ±250 fF the outputs reach VCM ± 0.45 V, which leaves 0.35 V to each rail for a source and a cascode, and at 125 C each device needs four to five thermal voltages before its output resistance recovers. With boosters a cascode left 0.1 V still multiplies the source's output resistance by the booster gain. The boosters' inputs are long narrow devices, so that their source sits a full VSD above the cascode gate they drive: the NMOS boosters use pfet_01v8_lvt 1/2, whose VSG exceeds the NMOS cascode's VGS by 0.2 V and more, and the PMOS boosters use standard-threshold nfet_01v8 4/2 against the PMOS cascode's lower VSG. The PMOS booster inputs are four times wider than the first cut, because at 1 um the four of them made 45% of the output noise.
+The boosters are there because plain cascodes cannot keep their gain at full scale. At ss_hot with dC = ±250 fF the outputs reach VCM ± 0.45 V, which leaves 0.35 V to each rail for a source and a cascode, and at 125 C each device needs four to five thermal voltages before its output resistance recovers. With boosters a cascode left 0.1 V still multiplies the source's output resistance by the booster gain. The boosters' inputs must sit a full VSD above the cascode gate they drive: the NMOS boosters use standard-threshold pfet_01v8 2/1, and the PMOS boosters standard-threshold nfet_01v8 4/2, whose thresholds exceed the cascode's own VGS. With lvt inputs the NMOS boosters were in triode at ff and 125 C (VSD 0.33 V against a VDS,sat of 0.47 V, a gain of 2.3). The PMOS booster inputs are four times wider than the first cut, because at 1 um the four of them made 45% of the output noise.
 
 With the common-mode loop closed, the weaker output branch sets the differential gain (4 R1 R2 / (R1 + R2) for branch resistances R1 and R2), so every branch must hold its gain at full scale, and the sizing takes the full-scale gain with that loop closed.
 
@@ -36,17 +36,17 @@ With the common-mode loop closed, the weaker output branch sets the differential
 Device         Kit device          Size (W / L in um, nf)     Reason
 =============  ==================  =========================  ====================================
 MT             nfet_01v8_lvt       16 / 1, 4                  4 units, GP result
-M1, M2         nfet_01v8_lvt       32 / 1, 8                  8 fingers, GP result
+M1, M2         nfet_01v8_lvt       96 / 1, 24                 24 fingers, GP result
 MP1, MP2       pfet_01v8_lvt       32 / 1, 4                  4 units, half the tail plus sink
-MPC1, MPC2     pfet_01v8_lvt       88 / 1, 11                 11 fingers, GP result, own well
+MPC1, MPC2     pfet_01v8_lvt       40 / 1, 5                  5 fingers, GP result, own well
 MNC1, MNC2     nfet_01v8_lvt       16 / 0.5, 4                4 fingers, GP result
 MN1 to MN4     nfet_01v8_lvt       4 / 1, 1                   1 unit each, all on CMC
 MBT1, MBT2     pfet_01v8_lvt       4 / 1, 1                   NMOS booster tail, half unit
-MBA, MBB       pfet_01v8_lvt       1 / 2, 1                   NMOS booster pair, headroom
-MBD, MBM       nfet_01v8_lvt       2 / 2, 1                   NMOS booster mirror
+MBA, MBB       pfet_01v8           2 / 1, 1                   NMOS booster pair, headroom
+MBD, MBM       nfet_01v8_lvt       4 / 4, 1                   NMOS booster mirror, gain
 MQT1, MQT2     nfet_01v8_lvt       2 / 1, 1                   PMOS booster tail, half unit
 MQA, MQB       nfet_01v8           4 / 2, 1                   PMOS booster pair, noise and headroom
-MQD, MQM       pfet_01v8_lvt       2 / 2, 1                   PMOS booster mirror
+MQD, MQM       pfet_01v8_lvt       4 / 4, 1                   PMOS booster mirror, gain
 =============  ==================  =========================  ====================================
 
 The switched-capacitor CMFB sets the output mean at VCM + (CMC - VBN), so the mean is off by the CMC offset that the sinks need to balance the sources. The PMOS sources work 0.2 V from VDD at ss_hot, close to their VDS,sat, and deliver less than their bias diode, so CMC sits about 22 mV below VBN at ss_hot and ff_hot, 8 mV at tt and 2 mV at ss_cold (scratch operating points with an ideal common-mode servo). Steering all four sink units halves that offset against steering two.
@@ -96,40 +96,42 @@ The OTA is sized by statistical geometric programming (S. R. Chowdhury, S. Bhard
 
 The sweep draws 240 log-uniform samples (fixed seed) of six variables: the input pair fingers, the tail units, the sink units per side, the finger counts of the PMOS and NMOS cascodes, and the length of R3 in the bias block, which sets the fold headroom VDD - VPS. The pair and the tail are even, so the pair fills a common-centroid quad and the tail splits between the halves. Each source carries half the tail plus the sink units. Every sample runs on copies of the xschem netlists of ota (counts as parameters) and bias (R3's length as a parameter), in three parallel ngspice processes of one thread each, at two corners. At tt each sample has two loops side by side, the PH2 loop with beta = 0.081 and 1.76 pF of effective load and the PH1 loop in unity gain into 7.5 pF through S1 as transistors of the switch block's sizes, with the CMFB held in one phase. At ss_hot a dc loop holds the outputs at ±0.452 V, full scale with Cf at cap_low, and the differential gain is taken there with the common-mode loop closed at every frequency by a servo on CMC, which is acceptable in this design tool and nowhere else. The bias lines come from the bias block's own schematic at both corners, so the ss_hot sweep carries the 1.68 times higher reference current of that corner. The sweep takes about three minutes.
 
-For the DC gain at tt, the gain at full scale at ss_hot, the PH2 loop crossover, the phase margin in each phase, the PH2 output noise (10 kHz to 1 GHz) and the OTA power, a monomial in the six variables is fitted by least squares in log space on every sample that ran. The sizing summary gives R\ :sup:`2`, the RMS error and the largest error of each fit on a held-out quarter of the samples. The full-scale gain is the hardest to fit, with a largest held-out error of over 100%, because it falls steeply once the fold headroom leaves the PMOS cascode in deep triode. Saturation is a reported figure and not a filter: the boosted cascodes are meant to work below saturation at full scale, and the smallest vds - vdsat of the stacked devices there is -26 mV for the kept sizes.
+For the DC gain at tt, the gain at full scale at ss_hot, the PH2 loop crossover, the phase margin in each phase, the PH2 output noise (10 kHz to 1 GHz), the input-referred noise per sample and the OTA power, a monomial in the six variables is fitted by least squares in log space on every sample that ran. The sizing summary gives R\ :sup:`2`, the RMS error and the largest error of each fit on a held-out quarter of the samples. The full-scale gain is the hardest to fit (R\ :sup:`2` 0.92, an RMS error of 49%), because it falls steeply once the fold headroom leaves the PMOS cascode in deep triode, and the phase margins have an R\ :sup:`2` under 0.5 over their narrow range. Saturation is a reported figure and not a filter: the boosted cascodes are meant to work below saturation at full scale, and the smallest vds - vdsat of the stacked devices there is -27 mV for the kept sizes.
 
-The geometric program minimises power under the bounds below, as a linear program in the logarithms solved with scipy. Each bound is aimed inside by the largest held-out error of its fit. The whole-finger neighbours of the solution that the models put inside the bounds are simulated again at both corners in order of predicted power, and the first that meets every bound in simulation is kept. The noise bound is an allocation of the noise row, 0.7 mV of PH2 output noise at tt, which keeps the charge-transfer share near 0.19 fF. The figures are from the check of the rounded sizes in the sizing summary.
+The geometric program minimises power under the bounds below, as a linear program in the logarithms solved with scipy. Each bound is aimed inside by the held-out RMS error of its fit, and the whole-finger neighbours of the solution that the models put inside the bounds are simulated again at both corners in order of predicted power, so that the first that meets every bound in simulation is kept. The input-referred noise per sample adds, in power, the PH2 output noise and the PH1 noise frozen on the summing nodes, multiplied by (Csum + Cf) / Cf with the input pair's gate capacitance from the operating point. Its bound, 0.41 fF at tt, leaves the noise row 12% for the step to ss_hot and 5% to spare. The figures are from the check of the rounded sizes in the sizing summary.
 
 ==================================  ===========  =============  =============
 Figure                              Bound        Predicted      Simulated
 ==================================  ===========  =============  =============
-DC gain, tt                         >= 70 dB     85.4 dB        83.6 dB
-Gain at full scale, ss_hot          >= 63 dB     76.2 dB        70.4 dB
-PH2 loop crossover, tt              >= 1.0 MHz   1.42 MHz       1.44 MHz
-PH2 phase margin, tt                >= 65 deg    86.3 deg       86.9 deg
-PH1 phase margin, tt                >= 65 deg    78.6 deg       80.0 deg
-PH2 output noise, tt                <= 0.7 mV    0.647 mV       0.634 mV
-OTA power, tt                       minimised    83.5 uW        83.7 uW
+DC gain, tt                         >= 70 dB     88.5 dB        88.4 dB
+Gain at full scale, ss_hot          >= 63 dB     70.6 dB        71.4 dB
+PH2 loop crossover, tt              >= 1.0 MHz   1.71 MHz       1.57 MHz
+PH2 phase margin, tt                >= 65 deg    86.0 deg       87.7 deg
+PH1 phase margin, tt                >= 65 deg    74.9 deg       81.9 deg
+Noise per sample, tt                <= 0.41 fF   0.399 fF       0.400 fF
+OTA power, tt                       minimised    83.3 uW        83.0 uW
 ==================================  ===========  =============  =============
 
-The kept sizes are 8 input fingers, 4 tail units, 2 sink units per side, 11 PMOS and 4 NMOS cascode fingers, and R3 = 25 um, a fold headroom of 0.19 V at ss_hot. The crossover bound is the settling budget (0.81 MHz) with margin.
+The kept sizes are 24 input fingers, 4 tail units, 2 sink units per side, 5 PMOS and 4 NMOS cascode fingers, and R3 = 25 um, a fold headroom of 0.19 V at ss_hot. The crossover bound is the settling budget (0.81 MHz) with margin. Three earlier results of the program were simulated in the benches and replaced: 8 input fingers with 11 PMOS cascode fingers before the NMOS boosters had standard-threshold inputs, then 24 input fingers with 4 PMOS cascode fingers under a bound on the PH2 output noise alone, which gave 0.506 fF at ss_hot in the noise bench because the larger pair raises the noise gain of the frozen PH1 noise. The bound on the noise per sample replaced it.
 
 Loop stability
 --------------
 
 The stability bench holds two ota_core instances with the real bias cell, one in the PH2 state and one in the PH1 state, with kit MIM capacitors for Cf, Cref and Cicm, 2 pF sensor sides, 1.3 pF on each summing node and 1.1 pF on each output. Large inductors set the operating point that the switched circuits would leave and are open at every analysed frequency. The differential loops are broken at the OTA inputs and the ICMFB loop at ICM by Middlebrook's double injection, which keeps every load in place. The CMFB loop and the ICMFB autozero loop lie inside ota_core, so each loop gain is taken as -A B from shunt current injections at two nodes of the loop (the output mean and CMC, or ICM and INV), where A and B are the responses of each node to the other. The deck writes the readouts of each break, and the bench's post (benches/measure.py) combines them into loop gains and takes each crossover and margin. It gives no margin when a loop is not negative feedback at 1 kHz or a crossover is not found.
 
-The figures below are schematic figures from the whole ``signoff run signoff/stelric.toml`` at its four corners, with S1 and S2 as lvt transmission gates of a 4 um NMOS and an 8 um PMOS, the sizes of the switch block. Crossovers are at tt.
+The figures below come from the whole ``signoff run signoff/stelric.toml`` at its four corners, with the extracted core, the bias block's schematic, and S1 and S2 as lvt transmission gates of a 4 um NMOS and an 8 um PMOS, the sizes of the switch block. Crossovers are at ss_hot.
 
 =================  =============================================  =========  ======  =======  ======  ======
 Figure             Loop                                           Crossover  tt      ss_cold  ss_hot  ff_hot
 =================  =============================================  =========  ======  =======  ======  ======
-pm_deg             differential, PH2                              1.78 MHz   88.2    89.1     87.1    87.0
-pm_az_deg          differential, PH1 autozero through S1          5.37 MHz   81.8    82.1     76.6    78.4
-pm_cm_deg          output common mode with the CMFB, PH2          5.61 MHz   85.2    85.2     85.9    85.6
-pm_icm_deg         summing-node common mode with the ICMFB, PH2   0.73 MHz   88.1    88.2     88.0    87.9
-pm_icm_az_deg      ICMFB amplifier in autozero, PH1               1.34 MHz   70.1    98.3     82.8    63.5
+pm_deg             differential, PH2                              1.73 MHz   87.0    86.9     86.7    86.9
+pm_az_deg          differential, PH1 autozero through S1          6.36 MHz   78.6    76.9     74.6    77.0
+pm_cm_deg          output common mode with the CMFB, PH2          8.29 MHz   85.4    84.2     85.2    85.9
+pm_icm_deg         summing-node common mode with the ICMFB, PH2   0.74 MHz   85.3    85.9     85.1    84.6
+pm_icm_az_deg      ICMFB amplifier in autozero, PH1               2.31 MHz   70.6    92.6     79.2    65.4
 =================  =============================================  =========  ======  =======  ======  ======
+
+The same bench was run once, outside sign-off, at four crossings that no corner holds (ss, -40 C, 1.62 V, resistors and capacitors low; ff, 125 C, 1.62 V, low; ff, -40 C, 1.98 V, high; ss, 125 C, 1.62 V, high). The lowest margins there were 72.9 degrees for the autozero loop (ss, -40 C, low) and 64.1 degrees for the ICMFB amplifier in autozero (ff, -40 C, high).
 
 With the first switches, a 1 um NMOS and a 2 um PMOS, the same deck run outside sign-off with the kit's corner model files gave an autozero margin of 49.9 degrees at ss_hot and 21.6 degrees at ss_cold, and 51.3 degrees for the PH2 loop at ss_cold. Their resistance at VDD / 2 was 15 kOhm at ss_hot and 313 kOhm at ss_cold, and with the 6.2 pF of the summing node it put a pole inside the loop. The PH1 crossover cannot be lowered below 2.9 times the 0.81 MHz that PH2 settling needs, so the switches were widened rather than the OTA changed.
 
@@ -161,4 +163,4 @@ Magic also extracts the metal4 over metal3 of each MIM as wiring capacitance, ab
 Figures at tt
 -------------
 
-The whole ``signoff run signoff/stelric.toml`` gives, on the schematic at tt, a conversion error of -1.67% at dC = +200 fF, a settling error of 0.028%, a summing-node common-mode shift of 0.03 mV at the sampling edge, an input-referred noise of 0.27 fF and an active power of 0.171 mW for the whole front end. Under its ten mismatch samples the conversion error lies between -2.49% and -1.46%.
+The whole ``signoff run signoff/stelric.toml`` gives, with the extracted core at tt, a conversion error of -0.53% at dC = +200 fF and at +250 fF, a settling error of 0.00001%, a summing-node common-mode shift of -0.22 mV at the sampling edge, an input-referred noise of 0.41 fF and an active power of 0.167 mW for the whole front end. Under its ten mismatch samples at tt the conversion error lies between -0.84% and -0.29%, and under ten samples at ss_hot between -1.01% and -0.49%.

@@ -6,6 +6,6 @@ At ss_hot with dC = +250 fF the outputs sit at 0.36 and 1.26 V, which leaves abo
 
 ## Fix
 
-Every cascode gate is driven by a booster of its own. The NMOS boosters hold each sink at VNS and the PMOS boosters hold each fold node at VPS, two references that the bias block takes from its resistor string (0.23 V above VSS and 0.19 V below VDD at ss_hot). A cascode left 0.1 V then still multiplies the source's output resistance by the booster gain, and the gain at full scale at ss_hot is 71 dB with the common-mode loop closed (mid-swing 85 dB). The conversion error at +250 fF at ss_hot is -0.79% on the schematic.
+Every cascode gate is driven by a booster of its own. The NMOS boosters hold each sink at VNS and the PMOS boosters hold each fold node at VPS, two references that the bias block takes from its resistor string (0.23 V above VSS and 0.19 V below VDD at ss_hot). A cascode left 0.1 V then still multiplies the source's output resistance by the booster gain, and the gain at full scale at ss_hot is 71 dB with the common-mode loop closed (mid-swing 88 dB, sizing summary). The conversion error at +250 fF at ss_hot is -0.76% in the whole sign-off run with the extracted core.
 
-The NMOS booster is a PMOS pair with an NMOS mirror load, and its inputs are long narrow pfet_01v8_lvt devices, so their source sits a full VSD above the cascode gate. The PMOS booster is the mirror image with nfet_01v8 inputs, whose threshold exceeds the PMOS cascode's VSG by enough to leave the pair's drain saturated.
+The NMOS booster is a PMOS pair with an NMOS mirror load, and the PMOS booster is the mirror image. Both have standard-threshold inputs (pfet_01v8 and nfet_01v8), because an input must sit a full VSD above the cascode gate it drives, and with lvt inputs the NMOS boosters were in triode at ff and 125 C (see the note on the low-supply ramp).
