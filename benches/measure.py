@@ -12,22 +12,31 @@ class MeasureError(Exception):
     pass
 
 
-def read(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+def words(path):
+    """The words of each line of a text file that is not blank."""
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            return [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+
+def numbers(path, lines):
+    try:
+        return np.array([[float(word) for word in line] for line in lines])
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not numbers") from None
+
+
+def read(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    lines = words(path)
     if len(lines) < 2:
         raise MeasureError(f"{path} holds no values")
     names = [name.lower() for name in lines[0]]
     if len(set(names)) != len(names) or names[0] not in ("time", "frequency"):
         raise MeasureError(f"{path} has no header of distinct names starting with its scale")
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError:
-        raise MeasureError(f"{path} holds a line that is not numbers") from None
+    rows = numbers(path, lines[1:])
     if rows.ndim != 2 or rows.shape[1] != len(names):
         raise MeasureError(f"{path} has rows of another width than its header")
     if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) < 0):
@@ -38,21 +47,14 @@ def read(path):
 def read_ac(path):
     """Complex vectors of a wrdata file of an ac analysis, written with wr_singlescale and wr_vecnames:
     the frequency, then each vector as a pair of columns of one name, real and imaginary."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    lines = words(path)
     if len(lines) < 3:
         raise MeasureError(f"{path} holds no response")
     names = [name.lower() for name in lines[0]]
     pairs = names[1:]
     if names[0] != "frequency" or len(pairs) % 2 or pairs[0::2] != pairs[1::2] or len(set(pairs[0::2])) != len(pairs) // 2:
         raise MeasureError(f"{path} has no header of the frequency and pairs of one name")
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError:
-        raise MeasureError(f"{path} holds a line that is not numbers") from None
+    rows = numbers(path, lines[1:])
     if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
         raise MeasureError(f"{path} has rows of another width than its header, a value that is not finite, or no rising frequency")
     data = {"frequency": rows[:, 0]}

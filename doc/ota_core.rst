@@ -49,7 +49,7 @@ MQA, MQB       nfet_01v8           4 / 2, 1                   PMOS booster pair,
 MQD, MQM       pfet_01v8_lvt       4 / 4, 1                   PMOS booster mirror, gain
 =============  ==================  =========================  ====================================
 
-The switched-capacitor CMFB sets the output mean at VCM + (CMC - VBN), so the mean is off by the CMC offset that the sinks need to balance the sources. The PMOS sources work 0.2 V from VDD at ss_hot, close to their VDS,sat, and deliver less than their bias diode, so CMC sits about 22 mV below VBN at ss_hot and ff_hot, 8 mV at tt and 2 mV at ss_cold (scratch operating points with an ideal common-mode servo). Steering all four sink units halves that offset against steering two.
+The switched-capacitor CMFB sets the output mean at VCM + (CMC - VBN), so the mean is off by the CMC offset that the sinks need to balance the sources. The PMOS sources work 0.2 V from VDD at ss_hot, close to their VDS,sat, and deliver less than their bias diode, so in the full-scale bench of the whole sign-off run (extracted core) the output mean sits 24 to 28 mV below VCM at ss_hot, 18 to 23 mV below at ff_hot, 6 to 8 mV below at tt and 2 mV above at ss_cold, in PH1 and PH2. Steering all four sink units halves that offset against steering two (scratch operating points of an earlier sizing with an ideal common-mode servo).
 
 CMFB
 ----

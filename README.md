@@ -65,7 +65,7 @@ from the model, which does not exist yet. The worst corner is the one nearest it
 | Supply at which VALID first rises on the same ramp | 1.5 to 1.62 V | 1.57 V | 1.553 to 1.594 V | |
 | Power-down current (VDD, VCM and VEX) | at most 2 uA | 0.0005 uA | 0.45 uA, ff_hot | |
 | Active power at 200 kS/s | at most 1 mW | 0.17 mW | | |
-| Offset after CDS, 3σ of 20 samples (stretch) | within ±2 fF | -0.99 to 0.86 fF | | |
+| Offset after CDS, 3σ of 20 samples (stretch) | within ±2 fF | -0.99 to 0.86 fF | -0.91 to 0.82 fF, ss_hot | |
 
 The drawn core alone (`signoff run signoff/ota_core.toml`) passes DRC, LVS and its stability row on the
 extracted core, 86.7 to 87.0° at the four corners, in an area of 45,722 um^2.

@@ -6,4 +6,4 @@ With boosters on the NMOS cascodes only, the small-signal gain at full scale mea
 
 ## Fix
 
-Both cascodes of every branch are boosted, and the sizing sweep and the scratch checks take the full-scale gain with the common-mode loop closed at every frequency. The gain at full scale at ss_hot is then 71 dB.
+Both cascodes of every branch are boosted, and the sizing sweep and the scratch checks take the full-scale gain with the common-mode loop closed at every frequency. The gain at full scale at ss_hot is then 71 dB (check of the kept sizes in the sizing summary).
