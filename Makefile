@@ -3,7 +3,7 @@ LEAVES := ota cmfb icmfb bias switches
 CONFIG := signoff/stelric.toml
 PYTHON ?= python3
 
-.PHONY: all setup schematics netlist main test signoff clean
+.PHONY: all setup schematics netlist main test signoff plots clean
 
 all: netlist rtl layout
 
@@ -42,6 +42,10 @@ test: setup all
 
 signoff: setup all
 	signoff run $(CONFIG)
+
+# the datasheet's curves, from the folder of the last whole sign-off run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/stelric
 
 clean:
 	rm -rf build

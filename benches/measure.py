@@ -264,10 +264,11 @@ def stability(data):
 UNIT_CURRENT = 5e-6
 
 
-def startup(data, band=0.01, tail=2e-6):
+def startup(data, band=0.01, tail=2e-6, settle_band=1e-3, settle_allowed=5e-6):
     """Time from pd falling until the reference copy stays within the band of its final value, the mean of the
-    run's last microseconds, and until bias ready last rises. A reference that never reaches half the unit
-    current has not started, and its time is then the whole run after pd fell."""
+    run's last microseconds, and until bias ready last rises. The bias lines must stay within their settle band
+    from the allowed time after that rise, and the spare is what is left of it. A reference that never reaches half the unit current has not started, and its
+    time is then the whole run after pd fell."""
     scale = column(data, "time")
     falls = crossings(data, "v(pd)", at(data, "v(vdd)", scale[-1]) / 2, -1)
     if len(falls) != 1:
@@ -282,7 +283,28 @@ def startup(data, band=0.01, tail=2e-6):
     ready = [time for time in crossings(data, "v(brdy)", at(data, "v(vdd)", scale[-1]) / 2, 1) if time > falls[0]]
     if ready:
         figures["brdy_us"] = (ready[-1] - falls[0]) * 1e6
+        lines = [name for name in BIAS_LINES if name in data]
+        if lines:
+            settled_lines = max(settled_after(data, name, settle_band, tail) for name in lines)
+            figures["bias_settle_us"] = (settled_lines - falls[0]) * 1e6
+            figures["bias_spare_us"] = (ready[-1] + settle_allowed - settled_lines) * 1e6
     return figures
+
+
+BIAS_LINES = ["v(vbn)", "v(vbp)", "v(vcn)", "v(vcp)", "v(vns)", "v(vps)"]
+
+
+def settled_after(data, name, band, tail):
+    """Time after which a column stays within a relative band of its final value, the mean of the run's last
+    microseconds."""
+    scale = column(data, "time")
+    final = mean(data, name, scale[-1] - tail, scale[-1])
+    outside = np.nonzero(np.abs(column(data, name) - final) > band * abs(final))[0]
+    if not len(outside):
+        return float(scale[0])
+    if outside[-1] + 1 >= len(scale) or scale[outside[-1] + 1] > scale[-1] - tail:
+        raise MeasureError(f"{name} has not settled before the last microseconds of the run")
+    return float(scale[outside[-1] + 1])
 
 
 def first_high(data, name, after):

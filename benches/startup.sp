@@ -22,10 +22,10 @@ VCOPY follow copy 0
 ECOPY follow 0 vbn 0 1
 
 .control
-save i(vcopy) v(brdy) v(vdd) v(pd)
-tran 2n 12u 0 uic
+save i(vcopy) v(brdy) v(vdd) v(pd) v(vbn) v(vbp) v(vcn) v(vcp) v(vns) v(vps)
+tran 2n 16u 0 uic
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(vdd) v(pd) v(brdy) i(vcopy)
+wrdata wave.txt v(vdd) v(pd) v(brdy) i(vcopy) v(vbn) v(vbp) v(vcn) v(vcp) v(vns) v(vps)
 .endc
 .end

@@ -141,9 +141,13 @@ own rows). No limit was eased for any finding.
        phase.
      - serious
      - The count stays at two edges. The wake-up bench times BRDY in the same run and places
-       four more PD falls so that BRDY rises 10 ns and 40 ns on either side of a PH1 edge.
+       four more PD falls so that BRDY rises 10 ns and 40 ns on either side of a PH1 edge. The
+       start-up bench records the six bias lines and finds when the last of them stays within
+       0.1% of its final value.
      - Rows wake_time and wake_error; project rows wake_phase_after and wake_phase_before
-       (the phase reached, within 40 ns of the edge) and brdy_once.
+       (the phase reached, within 40 ns of the edge), brdy_once and bias_settle (the bias lines
+       settled within 5 us of BRDY at every corner); the sequencer's bench, whose wake-up sweep
+       and edge count run on the model.
    * - BRDY may rise at a supply where full scale no longer fits, and the ramp bench holds
        only the bias block and the sequencer, so it cannot count a wrong sample.
      - serious

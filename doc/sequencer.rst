@@ -51,6 +51,8 @@ View                            Source                            Used for
 RTL                             rtl/sequencer.sv                  synthesis and co-simulation
 co-simulated                    netlist/sequencer_cosim.spice     benches on transistors with fast logic
 kit cells                       build/rtl/sequencer_cells.spice   sleep current on transistors
+kit cells, Verilog              build/rtl/sequencer_cells.v       reset test
+inside the real-number model    model/stelric_model.sv            sequencer bench, model bench
 ==============================  ================================  =====================================
 
 ``make rtl`` compiles the RTL with Icarus into build/rtl/sequencer.vvp, synthesises it with Yosys onto sky130_fd_sc_hd cells at the tt Liberty (build/rtl/sequencer_cells.v), and types out the kit-cell view. Low-power (lpflow) and probe cells are excluded from mapping. The mapped design has two sky130_fd_sc_hd__dfstp_1 flops, a nor2b_1 for the reset, a nor2_1 for VALID and a conb_1 tie cell.
@@ -61,7 +63,22 @@ Icarus runs one simulation per process, so a deck can hold only one instance of 
 
 In a transient of the kit-cell view at ff, 125 C and 1.98 V, with PD high and BRDY low, the logic draws 6.0 nA with PH1 low, 6.5 nA with PH1 high and 21 nA on average with PH1 running at 200 kHz. At ff, 100 C and 1.95 V the same transient gives 1.5 nA, against 47 nA summed from the cell leakage of the kit's ff_100C_1v95 Liberty, so the sleep budget is taken from the transistors and not from Liberty.
 
-Verification status
--------------------
+Verification
+------------
 
-The sequencer's own self-checking bench, its reset test in Icarus and its run through the stock OpenROAD flow are not built yet. The behaviour above has been shown only in ngspice transients of both views at tt (wake-up, reset by BRDY, reset by PD, and a release 1 ns ahead of a PH1 edge) and in the sleep-current transient of the kit-cell view. In plain Icarus a reset that is already asserted at time zero gives the always block no edge, so the outputs stay unknown until the first PH1 edge, and the reset test must assert PD or lower BRDY after time zero.
+``bash rtl/sequencer_check.sh`` runs two benches in Icarus and prints the figures of the sequencer bench (rows sequencer_bench and sequencer_reset).
+
+The self-checking bench, rtl/sequencer_tb.sv, drives the real-number model of the front end, which holds this RTL and makes BRDY from PD and the supply. One picosecond after every change of PD, BRDY, PH1, HOLD or VALID it compares HOLD and VALID with a reference written from the rules above. It places releases 1 ps, 1 ns, 10 ns, 40 ns and 2.5 us on either side of a PH1 edge and checks that HOLD falls at exactly the second edge. VALID must be low one delta after PD rises and in the same time step. It also checks supply dips below the detector's trip while running and between the counted edges, PD pulses shorter than the start-up delay, PD rising 1, 20 and 100 ns before a sampling edge, the wake-up time over a sweep of 20 phases (at most 20 us) and every flagged sample against the settled output (within 0.1%). It prints one line for each failed check and the count as failures. Its parameters are in tests/cases/sequencer_model.params, values near the typical corner's block runs. The gain levels there are round numbers and no check depends on them, because every flagged sample is compared with the model's own settled output.
+
+The reset test, rtl/reset_tb.sv, starts with every input unknown, applies the reset at 10 ns by BRDY low or by PD high, and then runs 20000 steps of a fixed-seed sequence of PD, BRDY and PH1. From 2 ns after the first reset it counts every X or Z on HOLD or VALID at each change and each PH1 edge. It runs on the RTL and on the kit-cell netlist with the kit's functional Verilog models (compiled with FUNCTIONAL and a unit delay of 1 ns, which the 2 ns cover), once for each cause of reset, and the counts add up to unknown_outputs.
+
+The planted fault sequencer_one_count takes HOLD from the first stage, so one PH1 edge is counted. The bench catches it by the edge count. Other slips were tried on scratch copies of the tree and every one was caught. VALID without PD in its gate is caught only by the check one delta after PD rises, because zero-delay RTL shows no gate delay. A reset on BRDY alone is caught only where the bench forces BRDY high with PD high, because the model's BRDY already falls with PD.
+
+Stock flow
+----------
+
+``bash rtl/flow.sh`` takes the RTL through the kit's stock OpenROAD flow (platform sky130hd) in a 50 by 50 um die, with the constraints of rtl/flow/constraint.sdc, and then times the routed design in OpenROAD with one corner loaded at a time and a derate of 5% (early 0.95, late 1.05). The slow corner is sky130_fd_sc_hd__ss_n40C_1v60, because at 1.60 V the kit's cells are slower cold than at 100 C and the kit has no view at 125 C, and the fast corner is ff_n40C_1v95. It prints the routing and antenna violations and the worst setup and hold slack of the two corners (rows flow_violations, flow_setup and flow_hold). The flow's make lvs is not used.
+
+PH1 is the clock at 5 us. HOLD must settle within half a period, because the switch block forms P1 from PH1 or HOLD, and VALID gets the same budget as a path delay from PH1. PD and BRDY are asynchronous and have a 5 ns bound with no removal or hold check, because the two stages synchronise the release of the reset. The setup figure is the PD to VALID bound. The hold figure is the path between the two flops at the fast corner.
+
+The flow's parasitic extraction has one corner, so both corners are timed with the nominal SPEF.

@@ -16,3 +16,12 @@ build/rtl/sequencer_cells.v build/rtl/sequencer_cells.json &: rtl/sequencer.sv r
 
 build/rtl/sequencer_cells.spice: build/rtl/sequencer_cells.json rtl/cells2spice.tcl
 	tclsh rtl/cells2spice.tcl $< $(STD_CELL_SPICE) $@ || { rm -f $@; exit 1; }
+
+.PHONY: flow sequencer-check
+
+# the stock OpenROAD flow and the slack at both corners, into build/flow
+flow:
+	bash rtl/flow.sh
+
+sequencer-check: rtl
+	bash rtl/sequencer_check.sh

@@ -376,6 +376,29 @@ def test_startup_overshoot_counts_until_back_in_band(tmp_path):
     assert measure.startup(measure.read(tmp_path / "wave.txt"))["ref_start_us"] == pytest.approx(0.3 * 6.267, abs=0.01)
 
 
+def test_bias_settle_known_answer(tmp_path):
+    columns = starting(stop=16e-6)
+    time = columns["time"]
+    after = np.clip(time - 1e-6, 0, None)
+    # vbn reaches 0.1% at 0.2 ln(1000) us after pd falls, vps 2 us later
+    columns["v(vbn)"] = 0.6 * (1 - np.exp(-after / 0.2e-6))
+    columns["v(vps)"] = 1.8 - 0.15 * (1 - np.exp(-np.clip(after - 2e-6, 0, None) / 0.2e-6))
+    write(tmp_path / "wave.txt", columns)
+    figures = measure.startup(measure.read(tmp_path / "wave.txt"))
+    # the vps band is 0.1% of its own 1.65 V
+    vps_settled = 2 + 0.2 * math.log(0.15 / 1.65e-3)
+    assert figures["bias_settle_us"] == pytest.approx(vps_settled, abs=0.01)
+    assert figures["bias_spare_us"] == pytest.approx(0.4 + 5 - vps_settled, abs=0.01)
+
+
+def test_bias_settle_needs_a_quiet_end(tmp_path):
+    columns = starting(stop=16e-6)
+    columns["v(vbn)"] = 0.6 + 0.01 * np.sin(columns["time"] / 1e-6)
+    write(tmp_path / "wave.txt", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(measure.read(tmp_path / "wave.txt"))
+
+
 def ramping(trip=1.5, stop=1.1e-3, valid_trip=None):
     time = np.arange(0, stop, 100e-9)
     vdd = np.minimum(time / 1e-3, 1) * 1.62

@@ -1,0 +1,163 @@
+Stelric capacitive sensor front end
+===================================
+
+Stelric converts the capacitance difference of a differential MEMS sensor into a settled differential voltage, one sample every 5 us. It is a hard macro on SKY130 with one supply of 1.62 to 1.98 V, a power-down pin and a wake-up sequencer that flags the valid samples.
+
+Function
+--------
+
+The sensor's common electrode is driven between VSS and VEX, and its two sense electrodes sit on the summing nodes INP and INN. In PH1 the OTA is in unity gain, which stores its offset on the summing nodes, and the feedback capacitors are reset to VCM. In PH2 the excitation steps, the sensor's charge difference moves onto the feedback capacitors Cf, and the output settles to
+
+    OUTP - OUTN = 2 ΔC VEX / Cf
+
+with Cf = 0.5 pF at the typical corner. A reference capacitor of the sensor's rest value, driven in antiphase, cancels the rest charge. Correlated double sampling removes the OTA's offset and most of its flicker noise. The host samples the output at the falling edge of PH2.
+
+::
+
+            VEX  VCM                           VDD VSS PD
+             |    |                             |   |   |
+      EXC <--+-- excitation --+            +----+---+---+----+
+             |   switches     |            | bias: beta      |--> BRDY
+      INP ---+---------[Cref]-+-EXR        | multiplier +    |
+             |                             | start-up        |
+             +--S1--+  +--[Cf]--S2--+      +--+--------------+
+                    |  |            |         | VBN VBP VCN VCP VNS VPS
+      INP ------ XP +--+--|ota_core |--+------+--- OUTN
+      INN ------ XN +--+--| FC OTA  |--+---------- OUTP
+                       |  | SC-CMFB |
+                       |  | ICMFB --+--[Cicm]--> XP, XN
+                       +--[Cf]--S2--+      PH1 PH1E PH2 --> switch drivers
+                            S3 to VCM       PD, BRDY, PH1 --> sequencer --> HOLD, VALID
+
+The OTA is a folded cascode with gain-boosted cascodes, a switched-capacitor common-mode feedback on its outputs and an input common-mode feedback (ICMFB) that holds the summing-node common mode in PH2 at its PH1E value. A beta-multiplier reference with start-up biases every block and raises BRDY once its current and the supply are high enough. The sequencer holds the switches in the PH1 state until two PH1 edges after BRDY, and then raises VALID.
+
+Ports
+-----
+
+==========  =========  ===============  =====================================================================
+Port        Direction  Level            Function
+==========  =========  ===============  =====================================================================
+VDD, VSS    supply     1.62 to 1.98 V   one supply for the analog blocks and the logic
+PD          in         CMOS             power-down, high is off, resets the sequencer
+PH1         in         CMOS             autozero phase, also clocks the sequencer
+PH1E        in         CMOS             early end of PH1, opens S1 ahead of S3
+PH2         in         CMOS             charge transfer, its falling edge is the sampling edge
+VEX         in         0.8 V            excitation reference
+VCM         in         VDD / 2          output common-mode reference
+INP, INN    analog     near VCM         summing nodes, to the sensor's sense electrodes
+EXC         out        VSS to VEX       drive of the sensor's common electrode
+OUTP, OUTN  out        VCM ± 0.46 V     differential output, valid at the falling edge of PH2
+VALID       out        CMOS             high in every period whose sample is valid
+==========  =========  ===============  =====================================================================
+
+Operating conditions
+--------------------
+
+=================================  =====================================================
+Condition                          Value
+=================================  =====================================================
+Supply                             1.62 to 1.98 V
+Temperature                        -40 to 125 C
+Sample rate                        200 kS/s (5 us period)
+Sensor                             2 pF a side, ΔC within ±250 fF
+Sensor wiring                      1 pF from each of INP, INN and EXC to VSS
+Load                               1 pF from each output to VSS
+Host source impedance              100 Ω on PD and the phases, 50 Ω on VEX, 200 Ω on VCM
+Phase edges                        2 ns
+=================================  =====================================================
+
+Electrical characteristics
+--------------------------
+
+The figures come from one whole ``signoff run signoff/stelric.toml`` of this revision at the four corners of the sign-off: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ss_hot (ss, 1.62 V, 125 C, low) and ff_hot (ff, 1.98 V, 125 C, low). Typical is tt, and minimum and maximum are taken over the four corners. In that run the OTA core is its extracted layout (Magic, capacitance only), and the bias block and the switch bank are schematics with junction areas and wire-load estimates. The source column says where a figure comes from. The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis.
+
+===============================================  =========  =========  =========  ========  ====================
+Parameter                                        Min        Typ        Max        Unit      Source
+===============================================  =========  =========  =========  ========  ====================
+Conversion error at ΔC = +200 fF                 -0.73      -0.53      -0.53      %         extracted core
+Conversion error at ΔC = +250 fF                 -0.76      -0.53      -0.53      %         extracted core
+Conversion error at ΔC = -250 fF                 -0.73      -0.51      -0.51      %         extracted core
+Conversion error, 10 mismatch samples at tt      -0.84                 -0.29      %         extracted core
+Conversion error, 10 mismatch samples, ss_hot    -1.01                 -0.49      %         extracted core
+Settling error at the sampling edge                         0.00001    0.0017     %         extracted core
+Summing-node common-mode shift                   -0.49      -0.22      0.49       mV        extracted core
+Input-referred noise per sample                  0.40       0.41       0.46       fF rms    extracted core
+Offset after CDS, 3σ of 20 samples at tt         -0.99                 0.86       fF        extracted core
+Integral nonlinearity over ±250 fF                          0.0003     0.013      % FS      model
+Model gain against transistors                   -0.03      -0.02      0.08       %         model
+OTA DC gain at zero output                       74.2       88.4       88.6       dB        block run
+OTA DC gain at full scale                        73.9       88.1       88.1       dB        block run
+Phase margin, charge transfer                    86.7       87.0                  deg       extracted core
+Phase margin, autozero                           74.6       78.6                  deg       extracted core
+Phase margin, output common-mode loop            84.2       85.4                  deg       extracted core
+Phase margin, input common-mode loop             84.6       85.3                  deg       extracted core
+Phase margin, ICMFB amplifier in autozero        65.4       70.6                  deg       extracted core
+Active power at 200 kS/s                                    0.17                  mW        extracted core
+Power-down current (VDD, VCM and VEX)                       0.0005     0.45       uA        extracted core
+===============================================  =========  =========  =========  ========  ====================
+
+The minimum of the full-scale gain (73.9 dB) is at ss_cold, where the gain at zero output is lowest too, and the maximum at tt. Full scale is VCM ± 0.46 V a side at ss_hot and ff_hot, where Cf is lowest (0.433 pF), and VCM ± 0.35 V at ss_cold (0.572 pF). The conversion error is mostly the 2.5 fF of wiring that lies across each feedback capacitor (0.44 to 0.58% over the corners), and the finite gain adds 0.05 to 0.25%, most at ss_cold, where the gain is lowest.
+
+The power-down current is taken at each corner with the sequencer as kit cells on transistors. It is highest at ff_hot, 0.45 uA against the 2 uA of the specification. The OTA DC gain comes from the model bench's block run of the extracted core.
+
+.. image:: datasheet_transfer.png
+
+The transfer of the model over ±250 fF at each corner, and its error against 2 ΔC VEX / Cf with Cf from the replica at that corner, from the model bench of the same run. The bow at ss_hot is the OTA's gain falling at full scale.
+
+.. image:: datasheet_noise.png
+
+Input-referred noise per sample at each corner, from the noise bench of the same run.
+
+Timing
+------
+
+The host drives three non-overlapping phases with a period of 5 us.
+
+=======  =========  =========
+Signal   Rises, us  Falls, us
+=======  =========  =========
+PH1      0.00       2.20
+PH1E     0.00       2.15
+PH2      2.30       4.90
+=======  =========  =========
+
+PH2 is the charge-transfer window of 2.6 us, about 19 time constants of the PH2 loop at ss_cold, the slowest corner, and more at the others. The output is sampled at the falling edge of PH2.
+
+Wake-up
+-------
+
+While PD is high the sequencer is in reset, HOLD is high and VALID is low. When PD falls the reference starts from zero bias and reaches 1% of its final current within 0.46 to 0.84 us, and every bias line is within 0.1% of its final value 0.66 to 1.10 us after PD falls. BRDY rises 1.74 to 3.25 us after PD falls, once a copy of the reference current and the supply detector both agree. The sequencer counts two PH1 rising edges after BRDY. At the second, HOLD falls and VALID rises, so the period that starts there gives the first valid sample.
+
+=====================================================  =========  =========  =========  ======  ==============
+Parameter                                              Min        Typ        Max        Unit    Source
+=====================================================  =========  =========  =========  ======  ==============
+Reference start-up to 1%                               0.46       0.64       0.84       us      schematic
+BRDY after PD falls                                    1.74       2.26       3.25       us      schematic
+Bias lines within 0.1% after PD falls                  0.66       0.86       1.10       us      schematic
+PD falling to the first valid sample, worst phase      16.7       17.2       18.2       us      extracted core
+Error of the first valid sample                                   0.0007     0.0034     %       extracted core
+Supply at which BRDY rises on a 1 ms ramp              1.547      1.561      1.565      V       schematic
+Same, 10 mismatch samples at ff_hot and ss_cold        1.539                 1.582      V       schematic
+=====================================================  =========  =========  =========  ======  ==============
+
+The wake-up limit is 20 us. The worst phase puts BRDY just after a PH1 edge, so that edge is not counted. A third count would pass 20 us, so the count stays at two.
+
+.. image:: datasheet_wakeup.png
+
+The first wake of the wake-up bench at tt in the same run: PD, BRDY, VALID, PH1 and the differential output at ΔC = +200 fF. The output stays at zero while HOLD is high, and the first transfer after VALID rises is already settled.
+
+With PD held low while the supply ramps, BRDY stays low until the supply detector trips, so no sample is flagged valid while the reference is still starting. On the 1 ms ramp VALID first rises at 1.553 to 1.594 V (ten mismatch samples each at ff_hot and ss_cold). At ff_hot full scale converts 0.1 to 0.2% lower there than at 1.62 V, and the whole-front-end ramp from 1.35 to 1.62 V flags 0 to 2 samples valid with an error over 0.1% in each of its 20 runs, so that row of the sign-off is not met.
+
+Power-down
+----------
+
+When PD rises, VALID falls within one gate, and the switch bank passes PD on to its clamps and to the bias block through a chain of gates that is slower. The clamps then hold OUTP and OUTN at VCM, HOLD is high, and the bias block clamps every bias line to its rail and turns the start-up off. No off switch lies between VCM or VEX and a rail, so the power-down current counts the currents of VCM and VEX too. A sample whose sampling edge comes 0.5 to 3 ns after PD rises is never flagged valid.
+
+Layout
+------
+
+The OTA core (the OTA with both common-mode loops) is drawn in Magic from the kit's own device generators. Its input pair is a common-centroid quad with dummies, its sources, sinks and cascodes are interleaved, and its CMFB and ICMFB capacitors lie symmetrically about the pair's axis, inside guard rings. VSS shields separate each summing node from its own output and feedback plate, and no capacitance between INP or INN and an output was extracted. The drawn core measures 45,722 um² and passes DRC and LVS in ``signoff run signoff/ota_core.toml``. Only the OTA core is drawn. The bias block, the switch bank and the capacitor arrays of the top level are simulated as schematics with wire-load estimates.
+
+.. image:: ota_core_layout.png
+
+The sequencer alone goes through the kit's stock OpenROAD flow in a 50 by 50 um die, with no routing or antenna violation and a worst slack of 4.26 ns (setup) and 0.155 ns (hold) at the slow and fast corners with a 5% derate.

@@ -1,0 +1,96 @@
+Real-number model
+=================
+
+The model in model/stelric_model.sv is a SystemVerilog description of the front end in real numbers. It takes one sample a period, at the falling edge of PH2, and contains the RTL of the wake-up sequencer, so HOLD and VALID come from the same logic as on transistors. Its parameters come from block runs at one corner, which model/characterise.py makes through the sign-off netlist of that corner.
+
+Ports
+-----
+
+======  =========  ==========================================================================
+Port    Direction  Function
+======  =========  ==========================================================================
+PD      in         power-down, high is off
+PH1     in         autozero phase, clocks the sequencer
+PH2     in         charge-transfer phase, its falling edge is the sampling edge
+VDD     in         supply in volts, compared with the supply detector's trip
+DCAP    in         sensor capacitance difference in farads
+VOUT    out        differential output at the last sampling edge, in volts
+BRDY    out        bias ready
+HOLD    out        from the sequencer
+VALID   out        from the sequencer
+======  =========  ==========================================================================
+
+Charge transfer
+---------------
+
+In PH2 the sensor's charge 2 ΔC Vex lands on the feedback capacitors. With a finite OTA gain the summing nodes keep an error of VOUT / A, and the capacitors on them take their share, so that
+
+    VOUT (1 + 1 / (A(VOUT) β)) = 2 ΔC Vex / Cf
+
+where A(VOUT) is the OTA's large-signal DC gain at that output level, β the feedback factor and Cf the feedback capacitance. A depends on VOUT, so the model solves the equation by fixed-point iteration, which converges in a few steps because 1 / (A β) is below 1%. The residual offset after the autozero and a first-order settling term are added:
+
+    VOUT(t) = (VOUT + Voff) (1 - exp(-t / τ)) (1 - exp(-ln(1000) (t - tPD) / tbias))
+
+with t the time from the rising edge of PH2 to the sampling edge, τ the inverse of the PH2 loop's crossover in radians, and tPD the fall of PD. The last factor is the bias lines' own settling, first order and 0.1% at tbias after PD falls. While HOLD or PD is high the output is zero, because the switches hold the PH1 state.
+
+Wake-up
+-------
+
+BRDY rises brdy_delay after PD falls, as long as PD stays low and VDD is at or above the detector's trip. It falls at once when PD rises or VDD drops below the trip. A PD pulse shorter than brdy_delay restarts the wait. The sequencer then counts its two PH1 edges exactly as the RTL does.
+
+Parameters
+----------
+
+One text file a corner, a name and a value a line and one line for each gain level.
+
+===========  =======================================================================================
+Name         Taken from
+===========  =======================================================================================
+vex          the excitation level of the benches, 0.8 V
+cf           the replica of one feedback capacitor in the transistor conversion, plus the wiring estimate across Cf in the top level (2.5 fF)
+beta         loop gain over OTA gain at 10 Hz, at zero output, in the block run of the OTA core
+tau          1 / (2π fc), fc the crossover of the same loop
+offset       the OTA's input offset at zero output over A β, the part that the autozero leaves
+gain         A at each output level, level over the input's move from zero output in the block run's DC transfer, and the small-signal gain within 0.08 V of zero
+brdy_delay   the rise of BRDY after PD falls in the bias block's start-up run
+brdy_trip    the supply at which BRDY rises in the bias block's 1 ms supply ramp
+bias_settle  the time after PD falls at which every bias line stays within 0.1% of its final value, in the same start-up run
+===========  =======================================================================================
+
+The block run of the OTA core puts the extracted core among the front end's own switch block and capacitors, in the PH2 state with the phases static. Inductors of 1 TH hold each summing node at the far output plus an offset, so the DC loop sets the output level, and a DC sweep of the offset gives the transfer from -1.1 to +1.1 V. An ideal servo holds CMC in DC, because the switched-capacitor loop has no DC path. The bias lines are sources at the end of the bias block's start-up run, because the supply detector, a comparator with hysteresis, stops the DC sweep from converging when the bias block is in the same deck.
+
+Model bench
+-----------
+
+The model bench is one command, ``python3 model/characterise.py``, which the sign-off tool runs at each corner with that corner's header and netlist. It runs the bias start-up, the block run of the OTA core, the bias supply ramp and a transistor conversion of the whole front end at ΔC = +200 fF (the conversion bench's own deck), writes the parameter file, and runs the model in Icarus over ±250 fF in steps of 25 fF (model/transfer_tb.sv). It exits non-zero when any simulation or reading fails.
+
+==================  ======================================================================================
+Figure              Definition
+==================  ======================================================================================
+gain_match_pct      the model's output at +200 fF against the transistors' at the same corner, in percent
+inl_pct             the largest distance of the model's transfer from its least-squares line, in percent of the span from -250 to +250 fF
+model_error_pct     the model's output at +200 fF against 2 ΔC Vex / Cf with the replica's Cf
+gain_db             A at zero output
+gain_full_db        the lower of A at plus and minus the full-scale output
+==================  ======================================================================================
+
+What is not modelled
+--------------------
+
+Noise, the charge injection of the switches, slewing, mismatch other than the OTA's offset, the hysteresis of the supply detector and the restart of the bias after a supply dip are not in the model. Linear settling alone is taken, because PH2 lasts about 19 time constants of the loop at ss_cold, the slowest corner, and more at the others. The benches on transistors judge all of these.
+
+Results
+-------
+
+The model bench of one whole ``signoff run signoff/stelric.toml`` of this revision, with the OTA core extracted and the bias block and switch bank as schematics. The errors are at ΔC = +200 fF against 2 ΔC Vex / Cf with the replica's Cf.
+
+=======  ==============  =======  ===========  ================  ========  =============  =====  =========
+Corner   gain_match_pct  inl_pct  Model error  Transistor error  A at 0 V  A, full scale  β      Crossover
+=======  ==============  =======  ===========  ================  ========  =============  =====  =========
+tt       -0.017          0.0003   -0.550%      -0.532%           88.4 dB   88.1 dB        0.074  1.47 MHz
+ss_cold  -0.035          0.0015   -0.683%      -0.649%           74.2 dB   73.9 dB        0.080  1.16 MHz
+ss_hot   0.079           0.0133   -0.654%      -0.732%           86.9 dB   82.2 dB        0.068  1.82 MHz
+ff_hot   0.019           0.0010   -0.630%      -0.650%           88.6 dB   88.0 dB        0.067  1.76 MHz
+=======  ==============  =======  ===========  ================  ========  =============  =====  =========
+
+The rows model_match (within ±2%) and inl (at most 0.1% of full scale, a stretch row) are met at every corner, and so is the project row model_linearity, which gates the same INL figure. The planted fault vns_resistor gives R2 of the bias block one zero too many, which raises the sinks from 0.23 to 0.43 V at ss_hot. The gain at zero output hardly moves, but at full scale it falls to 63.1 dB at ss_hot and 56.8 dB at ff_hot, and the model's INL rises to 0.31 and 0.35% of full scale there.

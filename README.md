@@ -38,8 +38,10 @@ simulates its extracted netlist (Magic, capacitance only), and the bias block an
 schematics (xschem leaves netlisted with junction areas and wire-load estimates). The column "schematic"
 gives the same figure with the OTA core as a schematic too, from `signoff sim signoff/stelric.toml BENCH
 --schematic --samples 0` at each corner. The benches that hold an inner net of the core (stability and
-noise) are written for the extracted core's flat names and were not run on its schematic. Nothing comes
-from the model, which does not exist yet. The worst corner is the one nearest its limit.
+noise) are written for the extracted core's flat names and were not run on its schematic. The rows on
+the model come from the model bench of the same run, whose parameters are block runs of the extracted
+core and the bias block at each corner. The worst corner is the one nearest its limit. The datasheet,
+doc/datasheet.rst, gives the full table with minimum, typical and maximum, the timing and the curves.
 
 | Figure | Limit | tt, extracted | Worst, extracted, corner | Worst, schematic, corner |
 |---|---|---|---|---|
@@ -66,13 +68,18 @@ from the model, which does not exist yet. The worst corner is the one nearest it
 | Power-down current (VDD, VCM and VEX) | at most 2 uA | 0.0005 uA | 0.45 uA, ff_hot | |
 | Active power at 200 kS/s | at most 1 mW | 0.17 mW | | |
 | Offset after CDS, 3σ of 20 samples (stretch) | within ±2 fF | -0.99 to 0.86 fF | -0.91 to 0.82 fF, ss_hot | |
+| Bias lines settled to 0.1%, time left of the 5 us after BRDY | at least 0 | 6.4 us | 6.1 us, ff_hot | |
+| Model gain against the transistors' at the same corner | within ±2% | -0.02% | 0.08%, ss_hot | |
+| INL over ±250 fF on the model (stretch, and a project row) | at most 0.1% FS | 0.0003% | 0.013%, ss_hot | |
+| Sequencer bench failures, and unknown outputs after reset in Icarus | 0 | 0 and 0 | | |
+| Sequencer through the stock flow: violations, worst setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 4.26 ns, 0.155 ns | | |
 
 The drawn core alone (`signoff run signoff/ota_core.toml`) passes DRC, LVS and its stability row on the
 extracted core, 86.7 to 87.0° at the four corners, in an area of 45,722 um^2.
 
-The whole-front-end supply ramp misses its row at ff_hot and stands in signoff/pending with its figure. The
-model's agreement and linearity, the sequencer's own bench, reset test and flow, the datasheet and two of the
-planted faults are not built yet. signoff/pending lists them, with every other open item.
+The whole-front-end supply ramp misses its row at ff_hot and stands in signoff/pending with its figure,
+beside the crossing runs that no corner holds. The four planted faults (no_startup, vns_resistor and
+sequencer_one_count in the whole front end, layout_pair_pins in the drawn core) are each caught.
 
 ## Getting started
 
@@ -85,14 +92,17 @@ distribution and the pinned Python packages of requirements.txt:
 | `make test` | builds the same and runs the project's tests (pytest) |
 
 `make sizing` reruns the OTA's sizing sweep, fit and geometric program (about four minutes on three cores),
-`make signoff` runs the sign-off of the whole front end, and `make doc/ota_core_layout.png` draws the picture
-of the layout again.
+`make signoff` runs the sign-off of the whole front end, `make flow` takes the sequencer through the stock
+OpenROAD flow (about a minute), `make sequencer-check` runs the sequencer's bench and reset test, `make plots`
+draws the datasheet's curves again from the last whole sign-off run, and `make doc/ota_core_layout.png` draws
+the picture of the layout again.
 
 ## Tools
 
 The project needs these tools on the path, as the machine image provides them: ngspice 45 with
 d_cosim and Icarus Verilog's libvvp, xschem, Icarus Verilog, Yosys with read_slang, Magic, tclsh,
-GNU make, patch, and Python 3.11 with numpy, scipy, matplotlib and pytest. The picture of the
+GNU make, patch, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd),
+and Python 3.11 with numpy, scipy, matplotlib and pytest. The picture of the
 layout needs KLayout's Python module in `$PYTHON_EXE`. It designs on the SKY130 kit under
 `$PDK_ROOT` (sky130_fd_pr devices and sky130_fd_sc_hd cells, and Magic's kit set-up).
 
@@ -108,11 +118,12 @@ on the pending list, signoff/pending, which CI prints.
 | analog/ | block descriptions (*.tcl), the xschem schematics and symbols typed out from them by analog/schgen.tcl |
 | netlist/ | hand-written SPICE levels above the leaves (ota_core, stelric) and the co-simulation view of the sequencer |
 | benches/ | ngspice decks, one for each bench, and the measurement script that turns their waveforms into figures |
-| rtl/ | the sequencer and its build scripts |
+| rtl/ | the sequencer, its build scripts, its bench and reset test, and the stock-flow script with its constraints |
+| model/ | the real-number model of the front end, its transfer bench and the model bench that takes its parameters |
 | sizing/ | the sweep, the fit and the geometric program of the OTA, and their generated summary |
 | layout/ | the Magic Tcl script of the drawn OTA core, its build rules and the script that draws its picture |
 | signoff/ | the sign-off configurations of the whole front end (stelric.toml) and of the drawn core (ota_core.toml), the copies of the locked limits and the pending list |
-| doc/ | block design notes, the design-review table and the notes on design failures |
+| doc/ | the datasheet and its plot script, block design notes, the design-review table and the notes on design failures |
 | tests/ | pytest tests, test cases and planted faults |
 
 Built files go under build/ and are never committed.
