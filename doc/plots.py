@@ -64,11 +64,10 @@ def wakeup(run, out, corner="tt", span=25e-6):
     window = (scale >= fall - 1e-6) & (scale <= fall + span)
     time = (scale[window] - fall) * 1e6
     figure, (logic, analog) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    for offset, name, label in ((4.5, "v(pd)", "PD"), (3, "v(xfe.xdut.brdy)", "BRDY"), (1.5, "v(valid)", "VALID"),
-                                (0, "v(ph1)", "PH1")):
-        logic.plot(time, data[name][window] / data["v(vdd)"][window] + offset, label=label)
-        logic.text(time[0], offset + 0.3, label, fontsize=8)
-    logic.set_yticks([])
+    traces = ((4.5, "v(pd)", "PD"), (3, "v(xfe.xdut.brdy)", "BRDY"), (1.5, "v(valid)", "VALID"), (0, "v(ph1)", "PH1"))
+    for offset, name, _ in traces:
+        logic.plot(time, data[name][window] / data["v(vdd)"][window] + offset)
+    logic.set_yticks([offset + 0.5 for offset, _, _ in traces], [label for _, _, label in traces])
     analog.plot(time, data["v(outp)"][window] - data["v(outn)"][window], color="black")
     analog.set_ylabel("OUTP - OUTN (V)")
     analog.set_xlabel("time after PD falls (us)")

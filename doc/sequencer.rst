@@ -72,7 +72,7 @@ The self-checking bench, rtl/sequencer_tb.sv, drives the real-number model of th
 
 The reset test, rtl/reset_tb.sv, starts with every input unknown, applies the reset at 10 ns by BRDY low or by PD high, and then runs 20000 steps of a fixed-seed sequence of PD, BRDY and PH1. From 2 ns after the first reset it counts every X or Z on HOLD or VALID at each change and each PH1 edge. It runs on the RTL and on the kit-cell netlist with the kit's functional Verilog models (compiled with FUNCTIONAL and a unit delay of 1 ns, which the 2 ns cover), once for each cause of reset, and the counts add up to unknown_outputs.
 
-The planted fault sequencer_one_count takes HOLD from the first stage, so one PH1 edge is counted. The bench catches it by the edge count. Other slips were tried on scratch copies of the tree and every one was caught. VALID without PD in its gate is caught only by the check one delta after PD rises, because zero-delay RTL shows no gate delay. A reset on BRDY alone is caught only where the bench forces BRDY high with PD high, because the model's BRDY already falls with PD.
+The planted fault sequencer_one_count takes HOLD from the first stage, so one PH1 edge is counted. The bench catches it by the edge count. Six other slips were tried once on scratch copies of the tree, outside CI, and each was caught: VALID taken from the first stage, a three-stage count, a synchronous reset, a reset on PD alone, a reset on BRDY alone, and VALID without PD in its gate. VALID without PD in its gate is caught only by the check one delta after PD rises, because zero-delay RTL shows no gate delay. A reset on BRDY alone is caught only where the bench forces BRDY high with PD high, because the model's BRDY already falls with PD.
 
 Stock flow
 ----------

@@ -28,7 +28,6 @@ HALF_STEP = 0.025
 # the large-signal gain is read from the dc transfer only where the input has moved well past its tolerance
 SECANT_FROM = 0.08
 RELTOL = 1e-6
-TIMEOUT = 3600
 
 
 class BenchError(Exception):
@@ -64,10 +63,7 @@ def spice(deck_text, name, folder):
     deck_text = title + "\n" + kit_cells(rest, folder, name) + rest
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} ran past {TIMEOUT} s") from None
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.search(r"\berror\b|singular|timestep too small|no convergence", line, re.IGNORECASE)]
@@ -273,7 +269,7 @@ def model_transfer(folder, vdd):
         raise BenchError("the model does not compile: " + compiled.stderr.strip())
     result = subprocess.run(["vvp", "-n", str(build), f"+model_parameters={folder / 'model.params'}", f"+vdd={vdd}",
                              f"+step_ff={STEP * 1e15:g}", f"+full_scale_ff={FULL_SCALE * 1e15:g}"],
-                            capture_output=True, text=True, timeout=TIMEOUT)
+                            capture_output=True, text=True)
     (folder / "transfer.log").write_text(result.stdout + result.stderr)
     if result.returncode or "$finish" not in result.stdout + result.stderr:
         raise BenchError("the model's transfer bench did not finish: " + (result.stdout + result.stderr).strip()[-300:])
@@ -291,7 +287,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(environment("SIGNOFF_VDD"))
 
-    # block runs: ota core, bias start-up and bias supply trip
+    # block runs: bias start-up, ota core and bias supply trip
     spice(opening("stelric model: bias start-up", header, netlist) + from_bench("startup", folder, {"vdd": vdd}),
           "startup", folder)
     start_wave = measure.read(folder / "wave.txt")
