@@ -20,10 +20,10 @@ port in HOLDB
 # summing-node common mode by 1.3 mV on the drawn core; the inv side opens on p1e, and the icm side and the hold
 # change on p1 50 ns later, so that neither edge moves inv
 device CS cap_mim_m3_1 {c0 INV c1 TAIL} {W 22.2 L 22.2 MF 1} {tail sample, 1 pF against leakage drift}
-device MZN nfet_01v8_lvt {D INV G P1E S AZM B VSS} {W 0.84 L 0.15 nf 1} {autozero}
-device MZP pfet_01v8_lvt {D INV G P1EB S AZM B VDD} {W 0.84 L 0.35 nf 1} {autozero}
-device MYN nfet_01v8_lvt {D AZM G P1 S ICM B VSS} {W 0.84 L 0.15 nf 1} {icm side of the t, opens on p1 after the inv side}
-device MYP pfet_01v8_lvt {D AZM G P1B S ICM B VDD} {W 0.84 L 0.35 nf 1} {icm side of the t, opens on p1 after the inv side}
+device MZN nfet_01v8_lvt {D INV G P1E S AZM B VSS} {W 0.84 L 0.15 nf 1} {autozero, twice the dummy so that the dummy takes its channel charge}
+device MZP pfet_01v8_lvt {D INV G P1EB S AZM B VDD} {W 0.84 L 0.35 nf 1} {autozero, twice the dummy so that the dummy takes its channel charge}
+device MYN nfet_01v8_lvt {D AZM G P1 S ICM B VSS} {W 0.84 L 0.15 nf 1} {icm side of the t, opens on p1 after the inv side, as mzn}
+device MYP pfet_01v8_lvt {D AZM G P1B S ICM B VDD} {W 0.84 L 0.35 nf 1} {icm side of the t, opens on p1 after the inv side, as mzp}
 device MG nfet_01v8 {D AZM G P1B S VCP B VSS} {W 0.42 L 0.5 nf 1} {holds the middle of the t near icm's autozero level, long for sleep leakage}
 device MDN nfet_01v8_lvt {D INV G P1EB S INV B VSS} {W 0.42 L 0.15 nf 1} {half-size dummy of mzn}
 device MDP pfet_01v8_lvt {D INV G P1E S INV B VDD} {W 0.42 L 0.35 nf 1} {half-size dummy of mzp}

@@ -34,27 +34,27 @@ device MN4 nfet_01v8_lvt {D SINKP G CMC S VSS B VSS} {W 4 L 1 nf 1} {1 unit on c
 
 # nmos cascode boosters
 # standard-vt inputs, so their source sits a full vsd above the cascode gate at ff and 125 c
-device MBT1 pfet_01v8_lvt {D NTAILN G VBP S VDD B VDD} {W 4 L 1 nf 1} {half unit}
-device MBA1 pfet_01v8 {D NGATEN G SINKN S NTAILN B VDD} {W 2 L 1 nf 1} {senses the sink}
-device MBB1 pfet_01v8 {D NMIRN G VNS S NTAILN B VDD} {W 2 L 1 nf 1} {sink reference}
-device MBD1 nfet_01v8_lvt {D NMIRN G NMIRN S VSS B VSS} {W 4 L 4 nf 1} {mirror diode}
-device MBM1 nfet_01v8_lvt {D NGATEN G NMIRN S VSS B VSS} {W 4 L 4 nf 1} {mirror output}
-device MBT2 pfet_01v8_lvt {D NTAILP G VBP S VDD B VDD} {W 4 L 1 nf 1} {half unit}
-device MBA2 pfet_01v8 {D NGATEP G SINKP S NTAILP B VDD} {W 2 L 1 nf 1} {senses the sink}
-device MBB2 pfet_01v8 {D NMIRP G VNS S NTAILP B VDD} {W 2 L 1 nf 1} {sink reference}
-device MBD2 nfet_01v8_lvt {D NMIRP G NMIRP S VSS B VSS} {W 4 L 4 nf 1} {mirror diode}
-device MBM2 nfet_01v8_lvt {D NGATEP G NMIRP S VSS B VSS} {W 4 L 4 nf 1} {mirror output}
+device MBT1 pfet_01v8_lvt {D NTAILN G VBP S VDD B VDD} {W 4 L 1 nf 1} {half unit, booster current}
+device MBA1 pfet_01v8 {D NGATEN G SINKN S NTAILN B VDD} {W 2 L 1 nf 1} {senses the sink, standard vt so its vsd fits under the cascode gate}
+device MBB1 pfet_01v8 {D NMIRN G VNS S NTAILN B VDD} {W 2 L 1 nf 1} {sink reference, matches the sense device}
+device MBD1 nfet_01v8_lvt {D NMIRN G NMIRN S VSS B VSS} {W 4 L 4 nf 1} {mirror diode, long for the booster's gain}
+device MBM1 nfet_01v8_lvt {D NGATEN G NMIRN S VSS B VSS} {W 4 L 4 nf 1} {mirror output, long for the booster's gain}
+device MBT2 pfet_01v8_lvt {D NTAILP G VBP S VDD B VDD} {W 4 L 1 nf 1} {half unit, booster current}
+device MBA2 pfet_01v8 {D NGATEP G SINKP S NTAILP B VDD} {W 2 L 1 nf 1} {senses the sink, standard vt so its vsd fits under the cascode gate}
+device MBB2 pfet_01v8 {D NMIRP G VNS S NTAILP B VDD} {W 2 L 1 nf 1} {sink reference, matches the sense device}
+device MBD2 nfet_01v8_lvt {D NMIRP G NMIRP S VSS B VSS} {W 4 L 4 nf 1} {mirror diode, long for the booster's gain}
+device MBM2 nfet_01v8_lvt {D NGATEP G NMIRP S VSS B VSS} {W 4 L 4 nf 1} {mirror output, long for the booster's gain}
 
 # pmos cascode boosters
 # standard-vt inputs, so their vgs exceeds the cascode's vsg and leaves the output headroom
-device MQT1 nfet_01v8_lvt {D PTAILN G VBN S VSS B VSS} {W 2 L 1 nf 1} {half unit}
-device MQA1 nfet_01v8 {D PGATEN G FOLDN S PTAILN B VSS} {W 4 L 2 nf 1} {senses the fold node}
-device MQB1 nfet_01v8 {D PMIRN G VPS S PTAILN B VSS} {W 4 L 2 nf 1} {fold reference}
-device MQD1 pfet_01v8_lvt {D PMIRN G PMIRN S VDD B VDD} {W 4 L 4 nf 1} {mirror diode}
-device MQM1 pfet_01v8_lvt {D PGATEN G PMIRN S VDD B VDD} {W 4 L 4 nf 1} {mirror output}
-device MQT2 nfet_01v8_lvt {D PTAILP G VBN S VSS B VSS} {W 2 L 1 nf 1} {half unit}
-device MQA2 nfet_01v8 {D PGATEP G FOLDP S PTAILP B VSS} {W 4 L 2 nf 1} {senses the fold node}
-device MQB2 nfet_01v8 {D PMIRP G VPS S PTAILP B VSS} {W 4 L 2 nf 1} {fold reference}
-device MQD2 pfet_01v8_lvt {D PMIRP G PMIRP S VDD B VDD} {W 4 L 4 nf 1} {mirror diode}
-device MQM2 pfet_01v8_lvt {D PGATEP G PMIRP S VDD B VDD} {W 4 L 4 nf 1} {mirror output}
+device MQT1 nfet_01v8_lvt {D PTAILN G VBN S VSS B VSS} {W 2 L 1 nf 1} {half unit, booster current}
+device MQA1 nfet_01v8 {D PGATEN G FOLDN S PTAILN B VSS} {W 4 L 2 nf 1} {senses the fold node, 4 um wide for its noise}
+device MQB1 nfet_01v8 {D PMIRN G VPS S PTAILN B VSS} {W 4 L 2 nf 1} {fold reference, matches the sense device}
+device MQD1 pfet_01v8_lvt {D PMIRN G PMIRN S VDD B VDD} {W 4 L 4 nf 1} {mirror diode, long for the booster's gain}
+device MQM1 pfet_01v8_lvt {D PGATEN G PMIRN S VDD B VDD} {W 4 L 4 nf 1} {mirror output, long for the booster's gain}
+device MQT2 nfet_01v8_lvt {D PTAILP G VBN S VSS B VSS} {W 2 L 1 nf 1} {half unit, booster current}
+device MQA2 nfet_01v8 {D PGATEP G FOLDP S PTAILP B VSS} {W 4 L 2 nf 1} {senses the fold node, 4 um wide for its noise}
+device MQB2 nfet_01v8 {D PMIRP G VPS S PTAILP B VSS} {W 4 L 2 nf 1} {fold reference, matches the sense device}
+device MQD2 pfet_01v8_lvt {D PMIRP G PMIRP S VDD B VDD} {W 4 L 4 nf 1} {mirror diode, long for the booster's gain}
+device MQM2 pfet_01v8_lvt {D PGATEP G PMIRP S VDD B VDD} {W 4 L 4 nf 1} {mirror output, long for the booster's gain}
 

@@ -15,6 +15,9 @@ XCBN vbn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XCCN vcn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XCCP vcp vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+* the booster references, two 2/1 gates with wiring on vns (55 ff) and two 4/2 gates with wiring on vps (155 ff)
+XCNS vns 0 sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2 MF=1
+XCPS vps vdd sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1
 XLOAD brdy 0 0 vdd vdd brdyb sky130_fd_sc_hd__inv_1
 
 * the sequencer counts the host's ph1, whose level follows the supply

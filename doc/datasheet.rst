@@ -160,4 +160,4 @@ The OTA core (the OTA with both common-mode loops) is drawn in Magic from the ki
 
 .. image:: ota_core_layout.png
 
-The sequencer alone goes through the kit's stock OpenROAD flow in a 50 by 50 um die, with no routing or antenna violation and a worst slack of 4.26 ns (setup) and 0.155 ns (hold) at the slow and fast corners with a 5% derate.
+In the flow bench of the same run, the sequencer alone goes through the kit's stock OpenROAD flow in a 50 by 50 um die, with no routing or antenna violation and a worst slack of 4.26 ns (setup) and 0.155 ns (hold) at the slow and fast corners with a 5% derate.

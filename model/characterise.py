@@ -263,7 +263,8 @@ def parameters(block, cf, brdy_delay, brdy_trip, bias_settle):
 def model_transfer(folder, vdd):
     build = folder / "transfer.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(build), str(ROOT / "model/stelric_model.sv"),
-                               str(ROOT / "rtl/sequencer.sv"), str(ROOT / "model/transfer_tb.sv")],
+                               str(ROOT / "rtl/sequencer.sv"), str(ROOT / "model/host_phases.sv"),
+                               str(ROOT / "model/transfer_tb.sv")],
                               capture_output=True, text=True)
     if compiled.returncode:
         raise BenchError("the model does not compile: " + compiled.stderr.strip())

@@ -3,8 +3,8 @@
 module transfer_tb;
 
     logic PD = 1'b1;
-    logic PH1 = 1'b0;
-    logic PH2 = 1'b0;
+    logic PH1;
+    logic PH2;
     real  VDD;
     real  DCAP = 0.0;
     real  VOUT;
@@ -14,14 +14,7 @@ module transfer_tb;
 
     stelric_model u_model (.*);
 
-    // host phases at 200 kS/s
-    always begin
-        PH1 = 1'b1;
-        #2200 PH1 = 1'b0;
-        #100 PH2 = 1'b1;
-        #2600 PH2 = 1'b0;
-        #100;
-    end
+    host_phases u_phases (.PH1(PH1), .PH2(PH2));
 
     real step_ff;
     real full_scale_ff;

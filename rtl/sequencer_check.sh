@@ -39,7 +39,7 @@ rm -f "$dir"/sequencer_tb.* "$dir"/reset_*
 
 # bench around the model
 run "$dir/sequencer_tb.compile.log" iverilog -g2012 -Wall -o "$dir/sequencer_tb.vvp" \
-    "$root/rtl/sequencer_tb.sv" "$root/model/stelric_model.sv" "$root/rtl/sequencer.sv"
+    "$root/rtl/sequencer_tb.sv" "$root/model/stelric_model.sv" "$root/model/host_phases.sv" "$root/rtl/sequencer.sv"
 run "$dir/sequencer_tb.log" vvp -n "$dir/sequencer_tb.vvp" \
     "+model_parameters=$root/tests/cases/sequencer_model.params"
 failures=$(figure failures "$dir/sequencer_tb.log") || exit 1

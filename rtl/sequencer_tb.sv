@@ -12,8 +12,8 @@ module sequencer_tb;
 
     // pd is left unknown until after time zero, as at power-up
     logic PD;
-    logic PH1 = 1'b0;
-    logic PH2 = 1'b0;
+    logic PH1;
+    logic PH2;
     real  VDD = 0.0;
     real  DCAP = 100.0e-15;
     real  VOUT;
@@ -24,16 +24,7 @@ module sequencer_tb;
     stelric_model u_model (.*);
 
     // the first ph1 edge comes one period after time zero, so that icarus sees it as an edge
-    initial begin
-        #(PERIOD);
-        forever begin
-            PH1 = 1'b1;
-            #2200 PH1 = 1'b0;
-            #100 PH2 = 1'b1;
-            #2600 PH2 = 1'b0;
-            #100;
-        end
-    end
+    host_phases #(.START(PERIOD)) u_phases (.PH1(PH1), .PH2(PH2));
 
     // bookkeeping
     int      failures = 0;

@@ -75,7 +75,8 @@ def test_block_figures_refuse_a_broken_sweep(tmp_path):
 def run_model(tmp_path, parameters):
     build = tmp_path / "transfer.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(build), os.path.join(ROOT, "model/stelric_model.sv"),
-                    os.path.join(ROOT, "rtl/sequencer.sv"), os.path.join(ROOT, "model/transfer_tb.sv")], check=True)
+                    os.path.join(ROOT, "rtl/sequencer.sv"), os.path.join(ROOT, "model/host_phases.sv"),
+                    os.path.join(ROOT, "model/transfer_tb.sv")], check=True)
     (tmp_path / "model.params").write_text(parameters)
     return subprocess.run(["vvp", "-n", str(build), f"+model_parameters={tmp_path / 'model.params'}", "+vdd=1.8"],
                           capture_output=True, text=True)

@@ -10,7 +10,7 @@ With VALID constrained by an output delay from PH1, OpenSTA took that delay off 
 
 ## Slow corner
 
-At 1.60 V the kit's ss cells are slower at -40 C than at 100 C (the flop's clock to output 1.29 against 1.11 ns), and the kit has no view at 125 C, so the slow corner is ss_n40C_1v60. The fast corner is ff_n40C_1v95.
+At 1.60 V the kit's ss cells are slower at -40 C than at 100 C (the flop's clock to output 1.29 against 1.11 ns, timed in OpenROAD with each Liberty view in turn), and the kit has no view at 125 C, so the slow corner is ss_n40C_1v60. The fast corner is ff_n40C_1v95.
 
 ## Parasitics
 
