@@ -13,16 +13,16 @@ port out VPS
 device MN1 nfet_01v8_lvt {D VBN G VBN S VSS B VSS} {W 4 L 1 nf 1} {nmos unit diode}
 device MN2 nfet_01v8_lvt {D VBP G VBN S DEGEN B VSS} {W 32 L 2 nf 8} {four units in w/l, long for supply rejection}
 device R1 res_high_po_0p35 {P DEGEN M VSS B VSS} {L 13.1} {sets 5 uA}
-device MP1 pfet_01v8_lvt {D VBP G VBP S VDD B VDD} {W 8 L 1 nf 1} {pmos unit diode}
-device MP2 pfet_01v8_lvt {D VBN G VBP S VDD B VDD} {W 16 L 2 nf 2} {one unit in w/l, long for supply rejection}
+device MP1 pfet_01v8_lvt {D VBP G VBP S VDD B VDD} {W 48 L 2 nf 4} {pmos unit diode, 24 in w/l so every copy runs at a low overdrive}
+device MP2 pfet_01v8_lvt {D VBN G VBP S VDD B VDD} {W 96 L 4 nf 4} {one unit in w/l, long for supply rejection}
 
 # cascode gates
-device MP3 pfet_01v8_lvt {D CASCODESOURCE G VBP S VDD B VDD} {W 8 L 1 nf 1} {pmos unit}
+device MP3 pfet_01v8_lvt {D CASCODESOURCE G VBP S VDD B VDD} {W 48 L 2 nf 4} {pmos unit}
 device MN3 nfet_01v8_lvt {D CASCODESOURCE G PDB S VCN B VSS} {W 2 L 0.5 nf 1} {stacks mp3 leakage in power-down, lvt to pass vcn at 1.62 v}
-device MN4 nfet_01v8_lvt {D VCN G VCN S VNS B VSS} {W 4 L 0.5 nf 1} {cascode replica of the icmfb mirror}
-device R2 res_high_po_0p35 {P VNS M VSS B VSS} {L 30} {0.23 v at ss_hot, the ota's sinks through the boosters}
-device R3 res_high_po_0p35 {P VDD M VPS B VSS} {L 25} {0.19 v at ss_hot, the ota's fold nodes through the boosters, gp result}
-device R3B res_high_po_0p35 {P VPS M PCAS B VSS} {L 11} {with r3, unit drain 0.28 v below vdd at ss_hot}
+device MN4 nfet_01v8_lvt {D VCN G VCN S VNS B VSS} {W 2 L 0.5 nf 1} {cascode replica of the icmfb mirror, half its density so the mirror below it keeps its vds over the lowered vns}
+device R2 res_high_po_0p35 {P VNS M VSS B VSS} {L 26} {0.20 v at ss_hot, the ota's sinks 50 mv over their vds,sat through the boosters}
+device R3 res_high_po_0p35 {P VDD M VPS B VSS} {L 24.5} {0.21 v at ss_hot, the ota's sources 55 mv over their vds,sat through the boosters}
+device R3B res_high_po_0p35 {P VPS M PCAS B VSS} {L 11.5} {with r3, unit drain 0.28 v below vdd at ss_hot}
 device MP4 pfet_01v8_lvt {D VCP G VCP S PCAS B VDD} {W 8 L 0.5 nf 1} {cascode replica of the icmfb load}
 device MN5 nfet_01v8_lvt {D VCP G VBN S VSS B VSS} {W 4 L 1 nf 1} {nmos unit}
 
@@ -44,7 +44,7 @@ device MN10 nfet_01v8 {D VBP G KICK S KICKSOURCE B VSS} {W 0.42 L 2 nf 1} {start
 device MN11 nfet_01v8 {D KICKSOURCE G PDB S VSS B VSS} {W 0.42 L 0.15 nf 1} {off in power-down}
 
 # current check
-device MP12 pfet_01v8_lvt {D CURRSOURCE G VBP S VDD B VDD} {W 2 L 1 nf 1} {quarter unit}
+device MP12 pfet_01v8_lvt {D CURRSOURCE G VBP S VDD B VDD} {W 12 L 2 nf 1} {quarter unit}
 device MP13 pfet_01v8 {D CURROK G PD S CURRSOURCE B VDD} {W 1 L 0.5 nf 1} {stacks mp12 leakage in power-down}
 device MN12 nfet_01v8_lvt {D CURROK G VBN S HALFDEGEN B VSS} {W 8 L 2 nf 2} {quarter of mn2}
 device R4 res_high_po_0p35 {P HALFDEGEN M VSS B VSS} {L 70} {trips near half current}

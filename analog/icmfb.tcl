@@ -29,7 +29,7 @@ device MDN nfet_01v8_lvt {D INV G P1EB S INV B VSS} {W 0.42 L 0.15 nf 1} {half-s
 device MDP pfet_01v8_lvt {D INV G P1E S INV B VDD} {W 0.42 L 0.35 nf 1} {half-size dummy of mzp}
 
 # two-stage amplifier
-device MT pfet_01v8_lvt {D SRC G VBP S VDD B VDD} {W 8 L 1 nf 1} {first stage, 1 unit}
+device MT pfet_01v8_lvt {D SRC G VBP S VDD B VDD} {W 48 L 2 nf 4} {first stage, 1 unit}
 device MA pfet_01v8_lvt {D MIRC G INV S SRC B VDD} {W 16 L 1 nf 2} {pair, weak inversion for headroom}
 device MB pfet_01v8_lvt {D STGC G VCP S SRC B VDD} {W 16 L 1 nf 2} {pair, vcp is the reference}
 device M3 nfet_01v8_lvt {D MIR G MIRC S VSS B VSS} {W 4 L 2 nf 1} {mirror load}
@@ -37,7 +37,7 @@ device MC3 nfet_01v8_lvt {D MIRC G VCN S MIR B VSS} {W 4 L 0.5 nf 1} {mirror cas
 device M4 nfet_01v8_lvt {D MID G MIRC S VSS B VSS} {W 4 L 2 nf 1} {mirror load}
 device MC4 nfet_01v8_lvt {D STGC G VCN S MID B VSS} {W 4 L 0.5 nf 1} {mirror cascode, unit}
 device M5 nfet_01v8_lvt {D ICM G STGC S VSS B VSS} {W 24 L 2 nf 6} {second stage, 6 times m4}
-device M6 pfet_01v8_lvt {D TOP G VBP S VDD B VDD} {W 24 L 1 nf 3} {second stage, 3 units}
+device M6 pfet_01v8_lvt {D TOP G VBP S VDD B VDD} {W 144 L 2 nf 12} {second stage, 3 units}
 device MC6 pfet_01v8_lvt {D ICM G VCP S TOP B VDD} {W 24 L 0.5 nf 3} {load cascode, 3 units}
 # compensation, slower in autozero
 device CC cap_mim_m3_1 {c0 STGC c1 ICM} {W 14 L 14 MF 1} {miller, about 0.4 pF}

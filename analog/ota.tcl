@@ -19,27 +19,25 @@ device M1 nfet_01v8_lvt {D FOLDN G INP S TAIL B VSS} {W 96 L 1 nf 24} {24 finger
 device M2 nfet_01v8_lvt {D FOLDP G INN S TAIL B VSS} {W 96 L 1 nf 24} {24 fingers, gp result}
 
 # pmos sources and cascodes
-device MP1 pfet_01v8_lvt {D FOLDN G VBP S VDD B VDD} {W 32 L 1 nf 4} {4 units, half tail plus sink}
-device MP2 pfet_01v8_lvt {D FOLDP G VBP S VDD B VDD} {W 32 L 1 nf 4} {4 units, half tail plus sink}
-device MPC1 pfet_01v8_lvt {D OUTN G PGATEN S FOLDN B FOLDN} {W 40 L 1 nf 5} {5 fingers, gp result, own well}
-device MPC2 pfet_01v8_lvt {D OUTP G PGATEP S FOLDP B FOLDP} {W 40 L 1 nf 5} {5 fingers, gp result, own well}
+device MP1 pfet_01v8_lvt {D FOLDN G VBP S VDD B VDD} {W 144 L 2 nf 12} {3 units, half tail plus the sink}
+device MP2 pfet_01v8_lvt {D FOLDP G VBP S VDD B VDD} {W 144 L 2 nf 12} {3 units, half tail plus the sink}
+device MPC1 pfet_01v8_lvt {D OUTN G PGATEN S FOLDN B FOLDN} {W 80 L 1 nf 10} {twice the gp width for its vds,sat at full scale, own well}
+device MPC2 pfet_01v8_lvt {D OUTP G PGATEP S FOLDP B FOLDP} {W 80 L 1 nf 10} {twice the gp width for its vds,sat at full scale, own well}
 
 # nmos cascodes and sinks
-device MNC1 nfet_01v8_lvt {D OUTN G NGATEN S SINKN B VSS} {W 16 L 0.5 nf 4} {4 fingers, gp result}
-device MNC2 nfet_01v8_lvt {D OUTP G NGATEP S SINKP B VSS} {W 16 L 0.5 nf 4} {4 fingers, gp result}
-device MN1 nfet_01v8_lvt {D SINKN G CMC S VSS B VSS} {W 4 L 1 nf 1} {1 unit, gp result, on cmc so the cmfb steers the whole sink}
-device MN2 nfet_01v8_lvt {D SINKP G CMC S VSS B VSS} {W 4 L 1 nf 1} {1 unit, gp result, on cmc so the cmfb steers the whole sink}
-device MN3 nfet_01v8_lvt {D SINKN G CMC S VSS B VSS} {W 4 L 1 nf 1} {1 unit on cmc, gp result}
-device MN4 nfet_01v8_lvt {D SINKP G CMC S VSS B VSS} {W 4 L 1 nf 1} {1 unit on cmc, gp result}
+device MNC1 nfet_01v8_lvt {D OUTN G NGATEN S SINKN B VSS} {W 32 L 0.5 nf 8} {twice the gp width for its vds,sat at full scale}
+device MNC2 nfet_01v8_lvt {D OUTP G NGATEP S SINKP B VSS} {W 32 L 0.5 nf 8} {twice the gp width for its vds,sat at full scale}
+device MN1 nfet_01v8_lvt {D SINKN G CMC S VSS B VSS} {W 4 L 1 nf 1} {1 unit, half the half tail so the sources and sinks add less noise, on cmc}
+device MN2 nfet_01v8_lvt {D SINKP G CMC S VSS B VSS} {W 4 L 1 nf 1} {1 unit, half the half tail so the sources and sinks add less noise, on cmc}
 
 # nmos cascode boosters
 # standard-vt inputs, so their source sits a full vsd above the cascode gate at ff and 125 c
-device MBT1 pfet_01v8_lvt {D NTAILN G VBP S VDD B VDD} {W 4 L 1 nf 1} {half unit, booster current}
+device MBT1 pfet_01v8_lvt {D NTAILN G VBP S VDD B VDD} {W 24 L 2 nf 2} {half unit, booster current}
 device MBA1 pfet_01v8 {D NGATEN G SINKN S NTAILN B VDD} {W 2 L 1 nf 1} {senses the sink, standard vt so its vsd fits under the cascode gate}
 device MBB1 pfet_01v8 {D NMIRN G VNS S NTAILN B VDD} {W 2 L 1 nf 1} {sink reference, matches the sense device}
 device MBD1 nfet_01v8_lvt {D NMIRN G NMIRN S VSS B VSS} {W 4 L 4 nf 1} {mirror diode, long for the booster's gain}
 device MBM1 nfet_01v8_lvt {D NGATEN G NMIRN S VSS B VSS} {W 4 L 4 nf 1} {mirror output, long for the booster's gain}
-device MBT2 pfet_01v8_lvt {D NTAILP G VBP S VDD B VDD} {W 4 L 1 nf 1} {half unit, booster current}
+device MBT2 pfet_01v8_lvt {D NTAILP G VBP S VDD B VDD} {W 24 L 2 nf 2} {half unit, booster current}
 device MBA2 pfet_01v8 {D NGATEP G SINKP S NTAILP B VDD} {W 2 L 1 nf 1} {senses the sink, standard vt so its vsd fits under the cascode gate}
 device MBB2 pfet_01v8 {D NMIRP G VNS S NTAILP B VDD} {W 2 L 1 nf 1} {sink reference, matches the sense device}
 device MBD2 nfet_01v8_lvt {D NMIRP G NMIRP S VSS B VSS} {W 4 L 4 nf 1} {mirror diode, long for the booster's gain}

@@ -408,6 +408,23 @@ def supplyramp(data, limit_pct=0.1):
             "ramp_valid_vdd_v": at(data, "v(vdd)", flagged[0][0]), "ramp_valid_count": len(flagged)}
 
 
+def saturation_margins(data, devices, before=5e-9):
+    """Smallest |vds| - |vdsat| of each group of devices a short time before the last falling edge of ph2,
+    the sampling edge, where the output sits at its converted level."""
+    phase = column(data, "v(ph2)")
+    edges = crossings(data, "v(ph2)", (float(np.max(phase)) + float(np.min(phase))) / 2, -1)
+    if not edges:
+        raise MeasureError("ph2 never falls, so there is no sampling edge")
+    edge = edges[-1] - before
+    margins = {}
+    for group, names in devices.items():
+        if not names:
+            raise MeasureError(f"no devices in the group {group}")
+        margins[group] = min(abs(at(data, name, edge)) - abs(at(data, name.replace("[vds]", "[vdsat]"), edge))
+                             for name in names)
+    return margins
+
+
 def main(arguments):
     kind, path = arguments[0], os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments[1])
     data = read_ac(path) if kind == "stability" else read(path)

@@ -584,3 +584,38 @@ def test_stability_file_and_bad_files(tmp_path):
         handle.write("frequency tva tva iaa\n1 1 0 1\n2 1 0 1\n")
     with pytest.raises(measure.MeasureError):
         measure.read_ac(tmp_path / "loops.txt")
+
+
+def operating(vds_a, vds_b, sat=0.15, stop=20e-6):
+    time = np.linspace(0, stop, 2001)
+    phase = pulse(time, 12.3e-6, 14.9e-6) * 1.62 + pulse(time, 17.3e-6, 19.9e-6) * 1.62
+    late = time > 17e-6
+    return {"time": time, "v(ph2)": phase,
+            "@m.a[vds]": np.where(late, vds_a, 0.5), "@m.a[vdsat]": np.full_like(time, -sat),
+            "@m.b[vds]": np.where(late, vds_b, 0.5), "@m.b[vdsat]": np.full_like(time, sat)}
+
+
+def test_saturation_margin_at_the_sampling_edge():
+    margins = measure.saturation_margins(operating(-0.2, 0.3), {"source": ["@m.a[vds]"], "sink": ["@m.b[vds]"]})
+    assert margins["source"] == pytest.approx(0.05, abs=1e-6)
+    assert margins["sink"] == pytest.approx(0.15, abs=1e-6)
+
+
+def test_saturation_margin_takes_the_worst_in_both_orders():
+    for first, second in ((0.19, 0.25), (0.25, 0.19)):
+        margins = measure.saturation_margins(operating(first, second), {"stack": ["@m.a[vds]", "@m.b[vds]"]})
+        assert margins["stack"] == pytest.approx(0.04, abs=1e-6)
+
+
+def test_saturation_margin_refuses_a_run_without_a_sampling_edge():
+    data = operating(0.2, 0.2)
+    data["v(ph2)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.saturation_margins(data, {"stack": ["@m.a[vds]"]})
+
+
+def test_saturation_margin_refuses_a_missing_device():
+    with pytest.raises(measure.MeasureError):
+        measure.saturation_margins(operating(0.2, 0.2), {"stack": ["@m.c[vds]"]})
+    with pytest.raises(measure.MeasureError):
+        measure.saturation_margins(operating(0.2, 0.2), {"stack": []})
