@@ -9,9 +9,9 @@ RPD pdsource pd 100
 
 xdut vdd 0 pd vbn vbp vcn vcp brdy vns vps bias
 
-* gate loads of the bias lines, 1.8 pf on vbn and vbp and 1 pf on the cascode gates
+* gate loads of the bias lines, 1.8 pf on vbn, 6 pf on vbp and 1 pf on the cascode gates
 XCBN vbn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
-XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 W=55 L=55 MF=1
 XCCN vcn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XCCP vcp vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 * the booster references, two 2/1 gates with wiring on vns (55 ff) and two 4/2 gates with wiring on vps (155 ff)
