@@ -62,17 +62,25 @@ The block run of the OTA core puts the extracted core among the front end's own 
 Model bench
 -----------
 
-The model bench is one command, ``python3 model/characterise.py``, which the sign-off tool runs at each corner with that corner's header and netlist. It runs the bias start-up, the block run of the OTA core, the bias supply ramp and a transistor conversion of the whole front end at ΔC = +200 fF (the conversion bench's own deck), writes the parameter file, and runs the model in Icarus over ±250 fF in steps of 25 fF (model/transfer_tb.sv). It exits non-zero when any simulation or reading fails.
+The model bench is one command, ``python3 model/characterise.py``, which the sign-off tool runs at each corner with that corner's header and netlist. It runs the bias start-up, the block run of the OTA core, the bias supply ramp and two transistor conversions of the whole front end, at ΔC = +200 fF and -250 fF (the decks of the conversion and fullscale_neg benches), writes the parameter file, and runs the model in Icarus over ±250 fF in steps of 25 fF (model/transfer_tb.sv). It exits non-zero when any simulation or reading fails. It also stops before the model runs when the gain table does not reach past the full-scale output 2 × 250 fF × Vex / Cf at both ends, because the model holds the end values of the table beyond it, or when τ is not a positive time. At tt the bench takes about 100 s, of which the two conversions take 30 s each.
 
-==================  ======================================================================================
-Figure              Definition
-==================  ======================================================================================
-gain_match_pct      the model's output at +200 fF against the transistors' at the same corner, in percent
-inl_pct             the largest distance of the model's transfer from its least-squares line, in percent of the span from -250 to +250 fF
-model_error_pct     the model's output at +200 fF against 2 ΔC Vex / Cf with the replica's Cf
-gain_db             A at zero output
-gain_full_db        the lower of A at plus and minus the full-scale output
-==================  ======================================================================================
+=========================  ======================================================================================
+Figure                     Definition
+=========================  ======================================================================================
+gain_match_pct             the model's output at +200 fF against the transistors' at the same corner, in percent
+inl_pct                    the largest distance of the model's transfer from its least-squares line, in percent of the magnitude of the span from -250 to +250 fF
+model_error_pct            the model's conversion error at +200 fF
+model_error_neg_pct        the model's conversion error at -250 fF
+transistor_error_pct       the transistors' conversion error at +200 fF
+transistor_error_neg_pct   the transistors' conversion error at -250 fF
+error_match_pos_pts        model_error_pct less transistor_error_pct, in percentage points
+error_match_neg_pts        model_error_neg_pct less transistor_error_neg_pct, in percentage points
+error_match_pts            the one of the two above that lies further from zero, with its sign
+gain_db                    A at zero output
+gain_full_db               the lower of A at plus and minus the full-scale output
+=========================  ======================================================================================
+
+The conversion error is the deviation of the output from 2 ΔC Vex / Cf in percent, with Cf the replica's capacitance in the transistor run of that point, so the model and the transistors are compared against the same Cf.
 
 What is not modelled
 --------------------
@@ -82,15 +90,39 @@ Noise, the charge injection of the switches, slewing, mismatch other than the OT
 Results
 -------
 
-The model bench of one whole ``signoff run signoff/stelric.toml`` of this revision, with the OTA core extracted and the bias block and switch bank as schematics. The errors are at ΔC = +200 fF against 2 ΔC Vex / Cf with the replica's Cf.
+The figures come from ``signoff sim signoff/stelric.toml model --corner CORNER --samples 0`` of this revision at each of the five corners, with the OTA core extracted and the bias block and switch bank as schematics. The errors are conversion errors as defined above, and the gaps are in percentage points.
 
-=======  ==============  =======  ===========  ================  ========  =============  =====  =========
-Corner   gain_match_pct  inl_pct  Model error  Transistor error  A at 0 V  A, full scale  β      Crossover
-=======  ==============  =======  ===========  ================  ========  =============  =====  =========
-tt       -0.017          0.0003   -0.550%      -0.532%           88.4 dB   88.1 dB        0.074  1.47 MHz
-ss_cold  -0.035          0.0015   -0.683%      -0.649%           74.2 dB   73.9 dB        0.080  1.16 MHz
-ss_hot   0.079           0.0133   -0.654%      -0.732%           86.9 dB   82.2 dB        0.068  1.82 MHz
-ff_hot   0.019           0.0010   -0.630%      -0.650%           88.6 dB   88.0 dB        0.067  1.76 MHz
-=======  ==============  =======  ===========  ================  ========  =============  =====  =========
+===========  ==============  =======  =====================  =====================  ============  ============  ========  =============  =====  =========
+Corner       gain_match_pct  inl_pct  Error, model, +200 fF  Error, model, -250 fF  Gap, +200 fF  Gap, -250 fF  A at 0 V  A, full scale  β      Crossover
+===========  ==============  =======  =====================  =====================  ============  ============  ========  =============  =====  =========
+tt           -0.017          0.0003   -0.550%                -0.550%                -0.017        -0.041        88.4 dB   88.1 dB        0.074  1.47 MHz
+ss_cold      -0.035          0.0015   -0.683%                -0.687%                -0.035        -0.055        74.2 dB   73.9 dB        0.080  1.16 MHz
+ss_hot       0.079           0.0133   -0.654%                -0.689%                +0.078        +0.039        86.9 dB   82.2 dB        0.068  1.82 MHz
+ss_hot_high  -0.053          0.0012   -0.484%                -0.486%                -0.053        -0.072        88.7 dB   87.7 dB        0.079  1.44 MHz
+ff_hot       0.019           0.0010   -0.630%                -0.633%                +0.019        -0.011        88.6 dB   88.0 dB        0.067  1.76 MHz
+===========  ==============  =======  =====================  =====================  ============  ============  ========  =============  =====  =========
 
-The rows model_match (within ±2%) and inl (at most 0.1% of full scale, a stretch row) are met at every corner, and so is the project row model_linearity, which gates the same INL figure. The planted fault vns_resistor gives R2 of the bias block one zero too many, which raises the sinks from 0.23 to 0.43 V at ss_hot. The gain at zero output hardly moves, but at full scale it falls to 63.1 dB at ss_hot and 56.8 dB at ff_hot, and the model's INL rises to 0.31 and 0.35% of full scale there.
+The transistors' errors in the same runs are -0.532 and -0.509% at tt, -0.649 and -0.632% at ss_cold, -0.732 and -0.727% at ss_hot, -0.430 and -0.415% at ss_hot_high and -0.650 and -0.622% at ff_hot, at +200 and -250 fF.
+
+The rows model_match (within ±2%) and inl (at most 0.1% of full scale, a stretch row) are met at every corner, and so are the project rows model_linearity, which gates the same INL figure, and model_error_match, which holds error_match_pts within ±0.1 points. The planted fault vns_resistor gives R2 of the bias block one zero too many, which raises the sinks from 0.23 to 0.43 V at ss_hot. The gain at zero output hardly moves, but at full scale it falls to 63.1 dB at ss_hot and 56.8 dB at ff_hot, and the model's INL rises to 0.31 and 0.35% of full scale there.
+
+Agreement with the transistors
+------------------------------
+
+Of the conversion error, about 0.5% comes from the wiring across Cf and the rest, 0.05 to 0.25% at the five corners, from the OTA's finite gain. The row model_match compares the model's gain with the transistors' within ±2%, which tests Vex, Cf and the factor 2 but leaves the OTA's share unseen. The row model_error_match compares the errors themselves, at +200 fF and at -250 fF, within ±0.1 points.
+
+Four slips of the model were tried by hand on scratch copies of the model and of each corner's parameter file, outside CI, with the transistor errors of the runs above. The table gives error_match_pts. A slip counts as caught where a corner falls outside ±0.1 points.
+
+========================  ======  =======  ======  ===========  ======  =============================
+Slip                      tt      ss_cold  ss_hot  ss_hot_high  ff_hot  Caught
+========================  ======  =======  ======  ===========  ======  =============================
+none                      -0.041  -0.055   +0.078  -0.072       +0.019
+gain table × 0.1          -0.514  -2.261   -0.948  -0.532       -0.537  at every corner
+sign of β turned          +0.087  +0.464   +0.269  +0.044       +0.132  at ss_cold, ss_hot and ff_hot
+finite-gain term deleted  +0.035  +0.214   +0.158  -0.020       +0.076  at ss_cold and ss_hot
+gain table mirrored       -0.041  -0.055   +0.078  -0.072       +0.019  nowhere, a miss
+========================  ======  =======  ======  ===========  ======  =============================
+
+The mirrored table is a miss. The block run of the symmetric core gives the same gain at plus and minus each output level to the printed digits, so mirroring does not change the model at all. It would matter only for a table taken from an unbalanced core, which the model bench never runs. Deleting the finite-gain term is caught only where the gain is lowest, because at tt, ss_hot_high and ff_hot the term is 0.05 to 0.06% and within the row's tolerance.
+
+The planted fault model_gain_sign writes the finite-gain correction as a product with the sign of 1 / (Aβ) turned. It gives +0.463 points at ss_cold under ``signoff sim`` of a patched copy (model_match stays met at 0.47%), and +0.27 and +0.13 points at ss_hot and ff_hot in the scratch runs.

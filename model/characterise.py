@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Parameters of the real-number model from block runs at one corner, the model's transfer over full scale in
-Icarus, and a transistor conversion of the whole front end in the same run to compare its gain with."""
+Icarus, and transistor conversions of the whole front end in the same run to compare it with."""
 
 import math
 import os
@@ -20,6 +20,8 @@ VEX = 0.8
 PERIOD = 5e-6
 COMPARED = 200e-15
 FULL_SCALE = 250e-15
+# transistor conversions that the model's error is compared with, by bench and sensor capacitance difference
+CONVERSIONS = {"conversion": COMPARED, "fullscale_neg": -FULL_SCALE}
 STEP = 25e-15
 BIAS_LINES = ["VBN", "VBP", "VCN", "VCP", "VNS", "VPS"]
 # offset of each output in the block run, past full scale at cap_low, and its step
@@ -251,13 +253,53 @@ def block_figures(folder):
 
 
 def parameters(block, cf, brdy_delay, brdy_trip, bias_settle):
+    crossover = block["crossover"]
+    tau = 1 / (2 * math.pi * crossover) if crossover else math.inf
+    if not 0 < tau < math.inf:
+        raise BenchError(f"the loop's time constant is {tau:g} s, not a positive time")
+
+    # gain_at holds the end values outside the table, so the table must reach past the largest output
+    full_output = 2 * FULL_SCALE * VEX / cf
+    levels = block["levels"]
+    if not (len(levels) >= 2 and levels[0] < -full_output and levels[-1] > full_output):
+        raise BenchError(f"the gain table spans {levels[0]:g} to {levels[-1]:g} V, "
+                         f"not beyond the full-scale output of +-{full_output:g} V")
+
     # input error of the autozero, Vos / A, carried to the output by the noise gain 1 / beta
     residual = block["offset"] / block["gain_zero"] / block["beta"]
     lines = [f"vex {VEX:.6g}", f"cf {cf:.6e}", f"beta {block['beta']:.6e}",
-             f"tau {1 / (2 * math.pi * block['crossover']):.6e}", f"offset {residual:.6e}",
+             f"tau {tau:.6e}", f"offset {residual:.6e}",
              f"brdy_delay {brdy_delay:.6e}", f"brdy_trip {brdy_trip:.6g}", f"bias_settle {bias_settle:.6e}"]
-    lines += [f"gain {level:.6f} {gain:.6e}" for level, gain in zip(block["levels"], block["gains"])]
+    lines += [f"gain {level:.6f} {gain:.6e}" for level, gain in zip(levels, block["gains"])]
     return "\n".join(lines) + "\n"
+
+
+def inl_pct(capacitance, output):
+    """Largest distance of a transfer from its least-squares line, in percent of the magnitude of its span."""
+    span = abs(output[-1] - output[0])
+    if not 0 < span < math.inf or not np.all(np.isfinite(output)):
+        raise BenchError("the transfer has no span, or a value that is not finite")
+    slope, intercept = np.polyfit(capacitance, output, 1)
+    return float(np.max(np.abs(output - (slope * capacitance + intercept)))) / span * 100
+
+
+def conversion_error_pct(output, capacitance, cf):
+    """Deviation of an output from 2 dC Vex / Cf, in percent."""
+    ideal = 2 * capacitance * VEX / cf
+    if not ideal or not math.isfinite(ideal) or not math.isfinite(output):
+        raise BenchError(f"no conversion error for {output:g} V at {capacitance:g} F with Cf of {cf:g} F")
+    return (output / ideal - 1) * 100
+
+
+def error_gaps(model, transistor):
+    """The model's conversion error less the transistors' at each compared point, in percentage points, and
+    the gap furthest from zero, with its sign."""
+    if not model or set(model) != set(transistor):
+        raise BenchError("the model and the transistors were not compared at the same points")
+    gaps = {point: model[point] - transistor[point] for point in model}
+    if not all(math.isfinite(gap) for gap in gaps.values()):
+        raise BenchError("a conversion error is not finite")
+    return gaps, max(gaps.values(), key=abs)
 
 
 def model_transfer(folder, vdd):
@@ -303,39 +345,54 @@ def main():
     trip = measure.ramp(measure.read(folder / "wave.txt"))["brdy_vdd_v"]
     (folder / "wave.txt").rename(folder / "ramp.txt")
 
-    # transistor conversion at the compared point, with the replica of Cf in the same run
-    spice(opening("stelric model: transistor conversion", header, netlist)
-          + from_bench("conversion", folder, {"vdd": vdd, "dcap": f"{COMPARED * 1e15:g}f"}), "conversion", folder)
-    converted = measure.conversion(measure.read(folder / "wave.txt"), COMPARED, VEX, PERIOD)
-    (folder / "wave.txt").rename(folder / "conversion.txt")
-    replica = converted["cf_ff"] * 1e-15
-    transistor_gain = (1 + converted["gain_error_pct"] / 100) * 2 * VEX / replica
+    # transistor conversions at the compared points, each with the replica of Cf in its own run
+    converted = {}
+    for bench, point in CONVERSIONS.items():
+        spice(opening(f"stelric model: transistor conversion at {point * 1e15:+g} ff", header, netlist)
+              + from_bench(bench, folder, {"vdd": vdd, "dcap": f"{point * 1e15:g}f"}), bench, folder)
+        converted[point] = measure.conversion(measure.read(folder / "wave.txt"), point, VEX, PERIOD)
+        (folder / "wave.txt").rename(folder / f"{bench}.txt")
+    replica = converted[COMPARED]["cf_ff"] * 1e-15
+    transistor_gain = (1 + converted[COMPARED]["gain_error_pct"] / 100) * 2 * VEX / replica
     wiring = feedback_wiring()
     cf = replica + wiring
 
     (folder / "model.params").write_text(parameters(block, cf, started["brdy_us"] * 1e-6, trip, started["bias_settle_us"] * 1e-6))
     capacitance, output = model_transfer(folder, vdd)
 
-    compared = int(np.argmin(np.abs(capacitance - COMPARED)))
+    # each point against the replica of the transistor run it is compared with
+    index = {point: int(np.argmin(np.abs(capacitance - point))) for point in CONVERSIONS.values()}
+    if any(abs(capacitance[place] - point) > 1e-18 for point, place in index.items()):
+        raise BenchError("the model's transfer has no sample at a compared point")
+    model_errors = {point: conversion_error_pct(output[index[point]], capacitance[index[point]], run["cf_ff"] * 1e-15)
+                    for point, run in converted.items()}
+    transistor_errors = {point: run["gain_error_pct"] for point, run in converted.items()}
+    gaps, worst_gap = error_gaps(model_errors, transistor_errors)
+
+    compared = index[COMPARED]
     model_gain = output[compared] / capacitance[compared]
-    slope, intercept = np.polyfit(capacitance, output, 1)
-    span = output[-1] - output[0]
     ideal = 2 * capacitance * VEX / replica
     # dC, the model's output and its error against 2 dC Vex / Cf in percent, for the datasheet
     (folder / "transfer.txt").write_text("".join(f"{c:.6e} {v:.9e} {(v / i - 1) * 100 if i else 0:.6f}\n"
                                                  for c, v, i in zip(capacitance, output, ideal)))
     figures = {
         "gain_match_pct": (model_gain / transistor_gain - 1) * 100,
-        "inl_pct": float(np.max(np.abs(output - (slope * capacitance + intercept)))) / span * 100,
-        "model_error_pct": (output[compared] / ideal[compared] - 1) * 100,
+        "inl_pct": inl_pct(capacitance, output),
+        "model_error_pct": model_errors[COMPARED],
+        "model_error_neg_pct": model_errors[-FULL_SCALE],
         "model_full_error_pct": float(np.max(np.abs(output[[0, -1]] / ideal[[0, -1]] - 1))) * 100,
-        "transistor_error_pct": converted["gain_error_pct"],
+        "transistor_error_pct": transistor_errors[COMPARED],
+        "transistor_error_neg_pct": transistor_errors[-FULL_SCALE],
+        "error_match_pos_pts": gaps[COMPARED],
+        "error_match_neg_pts": gaps[-FULL_SCALE],
+        "error_match_pts": worst_gap,
         "gain_db": 20 * math.log10(block["gain_zero"]),
         "gain_full_db": 20 * math.log10(float(np.min(np.interp([-output[-1], output[-1]], block["levels"], block["gains"])))),
         "beta": block["beta"],
         "crossover_mhz": block["crossover"] / 1e6,
         "margin_deg": block["margin"],
         "cf_ff": replica * 1e15,
+        "cf_neg_ff": converted[-FULL_SCALE]["cf_ff"],
         "cf_wiring_ff": wiring * 1e15,
         "brdy_us": started["brdy_us"],
         "brdy_trip_v": trip,

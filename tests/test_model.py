@@ -113,3 +113,89 @@ def test_model_refuses_a_missing_parameter(tmp_path):
 def test_model_refuses_falling_gain_levels(tmp_path):
     result = run_model(tmp_path, PARAMETERS.replace("gain 1 1000", "gain -2 1000"))
     assert "sample" not in result.stdout
+
+
+def block(levels, crossover=1.5e6):
+    return {"levels": np.array(levels), "gains": np.full(len(levels), 20000.0), "gain_zero": 20000.0,
+            "offset": 0.0, "beta": 0.075, "crossover": crossover}
+
+
+def test_parameters_take_a_table_beyond_full_scale():
+    # full-scale output 2 x 250 fF x 0.8 V / 500 fF = 0.8 V
+    text = characterise.parameters(block([-0.85, 0, 0.85]), 500e-15, 2e-6, 1.55, 1e-6)
+    values = dict(line.split()[:2] for line in text.splitlines() if not line.startswith("gain "))
+    assert float(values["tau"]) == pytest.approx(1 / (2 * np.pi * 1.5e6), rel=1e-5)
+    assert text.count("\ngain ") == 3
+
+
+@pytest.mark.parametrize("levels", [[-0.75, 0, 0.85], [-0.85, 0, 0.75], [-0.8, 0, 0.8], [0.0]])
+def test_parameters_refuse_a_table_short_of_full_scale(levels):
+    with pytest.raises(characterise.BenchError, match="full-scale"):
+        characterise.parameters(block(levels), 500e-15, 2e-6, 1.55, 1e-6)
+
+
+@pytest.mark.parametrize("crossover", [-1.5e6, 0.0, float("nan"), float("inf")])
+def test_parameters_refuse_a_time_constant_that_is_not_positive(crossover):
+    with pytest.raises(characterise.BenchError, match="time constant"):
+        characterise.parameters(block([-1, 0, 1], crossover), 500e-15, 2e-6, 1.55, 1e-6)
+
+
+def bowed(gain):
+    # 21 points over +-250 fF with a bow of 1 mV at the ends: the line through c^2 on a symmetric grid is its
+    # mean, 0.3667 of the end value, so the ends are 0.6333 mV off, over a span of 2 x 250 fF x gain
+    capacitance = np.linspace(-250e-15, 250e-15, 21)
+    return capacitance, gain * capacitance + 1e-3 * (capacitance / 250e-15) ** 2
+
+
+def test_inl_known_answer():
+    capacitance, output = bowed(3.2e12)
+    assert characterise.inl_pct(capacitance, output) == pytest.approx(0.6333e-3 / 1.6 * 100, rel=1e-3)
+
+
+def test_inl_of_a_falling_transfer_is_positive():
+    capacitance, output = bowed(-3.2e12)
+    assert characterise.inl_pct(capacitance, output) == pytest.approx(0.6333e-3 / 1.6 * 100, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain", [0.0, float("nan")])
+def test_inl_refuses_a_transfer_without_span(gain):
+    capacitance, output = bowed(gain)
+    with pytest.raises(characterise.BenchError):
+        characterise.inl_pct(capacitance, output)
+
+
+def test_conversion_error_at_both_polarities():
+    # 2 x 200 fF x 0.8 V / 500 fF = 0.64 V, and -0.8 V at -250 fF
+    assert characterise.conversion_error_pct(0.6368, 200e-15, 500e-15) == pytest.approx(-0.5)
+    assert characterise.conversion_error_pct(-0.792, -250e-15, 500e-15) == pytest.approx(-1.0)
+    assert characterise.conversion_error_pct(-0.808, -250e-15, 500e-15) == pytest.approx(1.0)
+
+
+def test_conversion_error_refuses_a_missing_output():
+    with pytest.raises(characterise.BenchError):
+        characterise.conversion_error_pct(float("nan"), 200e-15, 500e-15)
+    with pytest.raises(characterise.BenchError):
+        characterise.conversion_error_pct(0.64, 0.0, 500e-15)
+
+
+def test_error_gaps_are_model_less_transistor():
+    gaps, worst = characterise.error_gaps({200e-15: -0.55, -250e-15: -0.60}, {200e-15: -0.53, -250e-15: -0.68})
+    assert gaps[200e-15] == pytest.approx(-0.02)
+    assert gaps[-250e-15] == pytest.approx(0.08)
+    assert worst == pytest.approx(0.08)
+
+
+def test_error_gaps_pick_the_worst_in_either_order():
+    first = characterise.error_gaps({1: 0.05, 2: -0.09}, {1: 0.0, 2: 0.0})[1]
+    second = characterise.error_gaps({1: -0.09, 2: 0.05}, {1: 0.0, 2: 0.0})[1]
+    assert first == pytest.approx(-0.09)
+    assert second == pytest.approx(-0.09)
+
+
+def test_error_gaps_refuse_a_missing_point():
+    with pytest.raises(characterise.BenchError):
+        characterise.error_gaps({1: 0.05, 2: -0.09}, {1: 0.0})
+    with pytest.raises(characterise.BenchError):
+        characterise.error_gaps({}, {})
+    with pytest.raises(characterise.BenchError):
+        characterise.error_gaps({1: float("nan")}, {1: 0.0})
