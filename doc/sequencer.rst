@@ -79,6 +79,28 @@ Stock flow
 
 ``bash rtl/flow.sh`` takes the RTL through the kit's stock OpenROAD flow (platform sky130hd) in a 50 by 50 um die, with the constraints of rtl/flow/constraint.sdc, and then times the routed design in OpenROAD with one corner loaded at a time and a derate of 5% (early 0.95, late 1.05). The slow corner is sky130_fd_sc_hd__ss_n40C_1v60, because at 1.60 V the kit's cells are slower cold than at 100 C and the kit has no view at 125 C, and the fast corner is ff_n40C_1v95. It prints the routing and antenna violations and the worst setup and hold slack of the two corners (rows flow_violations, flow_setup and flow_hold). The flow's make lvs is not used.
 
-PH1 is the clock at 5 us. HOLD must settle within half a period, because the switch block forms P1 from PH1 or HOLD, and VALID gets the same budget as a path delay from PH1. PD and BRDY are asynchronous and have a 5 ns bound with no removal or hold check, because the two stages synchronise the release of the reset. The setup figure is the PD to VALID bound. The hold figure is the path between the two flops at the fast corner.
+PH1 is the clock at 5 us. HOLD must settle while PH1 is still high, because the switch block forms P1 from PH1 or HOLD, so HOLD and VALID each have a path delay of 2.2 us from PH1, the length of its high phase. These are path delays and not output delays, because an output delay would also count against the bounds from PD and BRDY below.
+
+PD and BRDY are asynchronous to PH1 and reach HOLD and VALID through the set pins of the flops. OpenSTA leaves the preset and clear arcs of a flop untimed by default, so rtl/flow/slack.tcl enables them before it reads the design and stops if they stay disabled. PD and BRDY have a 5 ns bound to HOLD and to the flops, and BRDY a 5 ns bound to VALID, with no removal or hold check, because the two stages synchronise the release of the reset. PD lowers VALID through its own gate. Its route through SET_B and HOLD reaches the same gate later and never decides when VALID falls, so that route is a false path, and the route through the gate has a bound of 1 ns. The timing script stops when no timed path from PD to VALID is left outside the flops.
+
+The setup figure is the bound from PD to VALID through its gate. The hold figure is the path between the two flops at the fast corner. In ``make flow`` of this revision the flow gives no violations, a worst setup slack of 0.258 ns (slow corner, PD to VALID) and a worst hold slack of 0.155 ns. The other asynchronous paths have at least 3.38 ns of slack at the slow corner, and HOLD settles 2197.9 ns ahead of its bound.
 
 The flow's parasitic extraction has one corner, so both corners are timed with the nominal SPEF.
+
+Slip on the asynchronous paths
+------------------------------
+
+The slip that takes VALID from HOLD alone (``assign VALID = ~HOLD``) was routed through the stock flow on a scratch copy of rtl/, outside CI. The sequencer and the slip were each timed by the flow's timing script under three sets of constraints: the earlier ones with the arcs disabled, the arcs enabled with a 5 ns bound alone, and those of this revision. The slacks in ns are at the slow corner.
+
+===========================================  ===========  ===========  ===========  ==========  =============
+Constraints                                  Design       Worst setup  PD to VALID  PD to HOLD  BRDY to VALID
+===========================================  ===========  ===========  ===========  ==========  =============
+arcs disabled, 5 ns from PD and BRDY         as designed  4.258        4.258        not timed   not timed
+arcs disabled, 5 ns from PD and BRDY         slip         4.678        not timed    not timed   not timed
+arcs enabled, 5 ns to HOLD and VALID         as designed  3.377        3.509        3.600       3.377
+arcs enabled, 5 ns to HOLD and VALID         slip         3.380        3.533        3.616       3.380
+arcs enabled, 1 ns from PD through its gate  as designed  0.258        0.258        3.600       3.377
+arcs enabled, 1 ns from PD through its gate  slip         stops        false path
+===========================================  ===========  ===========  ===========  ==========  =============
+
+With the arcs enabled and a 5 ns bound alone, the slip moves the worst setup slack by 2 ps. A gate's output is timed from its latest input, and for VALID that is HOLD, reached through SET_B, in both designs. With the bound through the gate, the timing script stops at both corners, because the slip leaves no timed path from PD to VALID outside the flops, and the flow fails. The sequencer bench catches the same slip by its check one delta after PD rises.

@@ -11,6 +11,13 @@ proc captured { body } {
   return $output
 }
 
+# OpenSTA leaves the flops' set and clear arcs out by default, which would drop PD and BRDY to HOLD and
+# VALID through SET_B from the timing
+set ::sta_preset_clear_arcs_enabled 1
+if { ![sta::preset_clr_arcs_enabled] } {
+  error "$corner: the preset and clear arcs could not be enabled"
+}
+
 foreach lib $::env(SLACK_LIB_FILES) {
   read_liberty $lib
 }
@@ -56,6 +63,11 @@ set problems [captured {
 }]
 if { [string trim $problems] ne "" } {
   error "$corner: check_setup\n$problems"
+}
+
+# PD must reach VALID by a timed route that bypasses the flops
+if { [llength [find_timing_paths -from [get_ports PD] -to [get_ports VALID] -path_delay max]] == 0 } {
+  error "$corner: no timed path from PD to VALID outside the flops"
 }
 
 # slack
