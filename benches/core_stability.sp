@@ -27,8 +27,30 @@ cs_p xp vex 2p
 cs_n xn vex 2p
 xr_p xp 0 sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46 MF=1
 xr_n xn 0 sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46 MF=1
-xi_p xp icm sky130_fd_pr__cap_mim_m3_1 W=13.98 L=13.98 MF=1
-xi_n xn icm sky130_fd_pr__cap_mim_m3_1 W=13.98 L=13.98 MF=1
+xi_p1 xp icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_p2 xp icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_p3 xp icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_p4 xp icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_p5 xp icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_p6 xp icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_p7 xp icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_p8 xp icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_p9 xp icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_p10 xp icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_p11 xp icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_p12 xp icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_n1 xn icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_n2 xn icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_n3 xn icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_n4 xn icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_n5 xn icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_n6 xn icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_n7 xn icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_n8 xn icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_n9 xn icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_n10 xn icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_n11 xn icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xi_n12 xn icm sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 cp_p xp 0 1.3p
 cp_n xn 0 1.3p
 xf_p xp fp sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1

@@ -1,7 +1,7 @@
 * one stelric macro as the host sees it: the sensor with its wiring, the next stage's
 * sampling capacitors, and the host's source impedances on every input
 
-.subckt frontend vdd vss pds ph1s ph1es ph2s vexs vcms outp outn valid params: dcap=200f
+.subckt frontend vdd vss pds ph1s ph1es ph2s vexs vcms outp outn valid params: dcap=200f c0=2p
 rpd pds pd 100
 rph1 ph1s ph1 100
 rph1e ph1es ph1e 100
@@ -9,8 +9,8 @@ rph2 ph2s ph2 100
 rvex vexs vex 50
 rvcm vcms vcm 200
 
-csp exc inp {2p + dcap}
-csn exc inn {2p - dcap}
+csp exc inp {c0 + dcap}
+csn exc inn {c0 - dcap}
 cpp inp vss 1p
 cpn inn vss 1p
 cpe exc vss 1p

@@ -1,5 +1,8 @@
 * one macro converting from power-down, for the conversion and offset benches
-* needs .param vdd, vex, dc, tper, tstop
+* needs .param vdd, vex, dcap, tper, tstop
+
+* sensor rest capacitance a side, which a row may set
+.param c0=2p
 
 vvdd vdd 0 {vdd}
 vvex vexs 0 {vex}
@@ -14,7 +17,7 @@ vph1e ph1e 0 pulse(0 {vdd} 0 2n 2n 2.148u {tper} 6)
 vph2a ph2a 0 pulse(0 {vdd} 2.3u 2n 2n 2.598u {tper} 5)
 vph2b ph2 ph2a pulse(0 {vdd} 27.3u 2n 2n 10u 100u 1)
 
-xfe vdd 0 pd ph1 ph1e ph2 vexs vcms outp outn valid frontend dcap={dcap}
+xfe vdd 0 pd ph1 ph1e ph2 vexs vcms outp outn valid frontend dcap={dcap} c0={c0}
 
 * replica of one feedback capacitor, ramped at 0.1 v/us
 xrf1 rep 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1

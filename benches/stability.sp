@@ -28,8 +28,30 @@ csa_p xpa vex 2p
 csa_n xna vex 2p
 xra_p xpa 0 sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46 MF=1
 xra_n xna 0 sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46 MF=1
-xia_p xpa icmba sky130_fd_pr__cap_mim_m3_1 W=13.98 L=13.98 MF=1
-xia_n xna icmba sky130_fd_pr__cap_mim_m3_1 W=13.98 L=13.98 MF=1
+xia_p1 xpa icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_p2 xpa icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_p3 xpa icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_p4 xpa icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_p5 xpa icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_p6 xpa icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_p7 xpa icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_p8 xpa icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_p9 xpa icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_p10 xpa icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_p11 xpa icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_p12 xpa icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_n1 xna icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_n2 xna icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_n3 xna icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_n4 xna icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_n5 xna icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_n6 xna icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_n7 xna icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_n8 xna icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_n9 xna icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_n10 xna icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_n11 xna icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xia_n12 xna icmba sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 cpa_p xpa 0 1.3p
 cpa_n xna 0 1.3p
 xfa_p xpa fpa sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
@@ -51,8 +73,30 @@ csb_p xpb 0 2p
 csb_n xnb 0 2p
 xrb_p xpb vex sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46 MF=1
 xrb_n xnb vex sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46 MF=1
-xib_p xpb icmb sky130_fd_pr__cap_mim_m3_1 W=13.98 L=13.98 MF=1
-xib_n xnb icmb sky130_fd_pr__cap_mim_m3_1 W=13.98 L=13.98 MF=1
+xib_p1 xpb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_p2 xpb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_p3 xpb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_p4 xpb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_p5 xpb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_p6 xpb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_p7 xpb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_p8 xpb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_p9 xpb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_p10 xpb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_p11 xpb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_p12 xpb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_n1 xnb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_n2 xnb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_n3 xnb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_n4 xnb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_n5 xnb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_n6 xnb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_n7 xnb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_n8 xnb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_n9 xnb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_n10 xnb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_n11 xnb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xib_n12 xnb icmb sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 cpb_p xpb 0 1.3p
 cpb_n xnb 0 1.3p
 xfb_p xpb fpb sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1

@@ -60,15 +60,31 @@ xcrn18 INN EXR sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 xcrn19 INN EXR sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 xcrn20 INN EXR sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 
-* input common-mode feedback capacitors, four units a side
+* input common-mode feedback capacitors, twelve units a side
 xcip1 INP ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 xcip2 INP ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 xcip3 INP ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 xcip4 INP ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcip5 INP ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcip6 INP ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcip7 INP ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcip8 INP ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcip9 INP ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcip10 INP ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcip11 INP ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcip12 INP ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 xcin1 INN ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 xcin2 INN ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 xcin3 INN ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 xcin4 INN ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcin5 INN ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcin6 INN ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcin7 INN ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcin8 INN ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcin9 INN ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcin10 INN ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcin11 INN ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
+xcin12 INN ICM sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 
 * wiring estimates
 cwinp INP VSS 300f
