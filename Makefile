@@ -3,7 +3,7 @@ LEAVES := ota cmfb icmfb bias switches
 CONFIG := signoff/stelric.toml
 PYTHON ?= python3
 
-.PHONY: all setup schematics netlist main test signoff plots clean
+.PHONY: all setup schematics netlist main test signoff crossings plots clean
 
 all: netlist rtl layout
 
@@ -42,6 +42,21 @@ test: setup all
 
 signoff: setup all
 	signoff run $(CONFIG)
+
+# the shortest benches once at the crossings that no corner holds, outside CI. The configuration adds the
+# crossings as corners and lives under build/, because every configuration in signoff/ is run whole by CI.
+CROSSINGS := ss_cold_low,ff_hot_low,ff_cold_high
+CROSSING_BENCHES := conversion fullscale_pos fullscale_neg stability startup
+
+crossings: setup all
+	@mkdir -p build/crossings
+	printf '%s\n' 'include = "$(CONFIG)"' \
+	    '[[corner]]' 'name = "ss_cold_low"' 'process = "ss"' 'vdd = 1.62' 'temp = -40' 'res = "low"' 'cap = "low"' \
+	    '[[corner]]' 'name = "ff_hot_low"' 'process = "ff"' 'vdd = 1.62' 'temp = 125' 'res = "low"' 'cap = "low"' \
+	    '[[corner]]' 'name = "ff_cold_high"' 'process = "ff"' 'vdd = 1.98' 'temp = -40' 'res = "high"' 'cap = "high"' \
+	    > build/crossings/crossings.toml
+	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    --samples 0 -j 2 --out build/crossings/run
 
 # the datasheet's curves, from the folder of the last whole sign-off run
 plots:
