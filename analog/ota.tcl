@@ -58,3 +58,11 @@ device MQB2 nfet_01v8 {D PMIRP G VPS S PTAILP B VSS} {W 4 L 2 nf 1} {fold refere
 device MQD2 pfet_01v8_lvt {D PMIRP G PMIRP S VDD B VDD} {W 4 L 4 nf 1} {mirror diode, long for the booster's gain}
 device MQM2 pfet_01v8_lvt {D PGATEP G PMIRP S VDD B VDD} {W 4 L 4 nf 1} {mirror output, long for the booster's gain}
 
+
+# booster compensation
+# each booster output gets a mim to the rail of its cascode, which brings the booster loop's crossover below the
+# fold and mirror poles (about 16 mhz) and keeps it above the autozero loop's crossover at every corner
+device CB1 cap_mim_m3_1 {c0 NGATEN c1 VSS} {W 10 L 10 MF 1} {nmos booster output, about 200 fF}
+device CB2 cap_mim_m3_1 {c0 NGATEP c1 VSS} {W 10 L 10 MF 1} {nmos booster output, about 200 fF}
+device CQ1 cap_mim_m3_1 {c0 PGATEN c1 VDD} {W 11 L 11 MF 1} {pmos booster output, about 240 fF}
+device CQ2 cap_mim_m3_1 {c0 PGATEP c1 VDD} {W 11 L 11 MF 1} {pmos booster output, about 240 fF}

@@ -243,8 +243,13 @@ def margin(frequency, loop, check=1e3, lag_deg=100, lead_deg=45):
     return 10**crossover, 180 + float(np.interp(crossover, [low, high], phase[index:index + 2]))
 
 
+BOOSTERS = {"pgaten": "pn", "pgatep": "pp", "ngaten": "nn", "ngatep": "np"}
+
+
 def stability(data):
-    """Phase margins of the five loops of the stability bench."""
+    """Phase margins of the five loops of the stability bench and of the four cascode booster loops, each broken
+    at the cascode gate that its booster drives. pm_booster_deg is the lowest booster margin and fc_booster_hz
+    the crossover of that loop."""
     frequency = data["frequency"]
     loops = {
         "pm_deg": middlebrook(column(data, "tva"), column(data, "iaa")),
@@ -253,11 +258,16 @@ def stability(data):
         "pm_cm_deg": -column(data, "cm_forward") * column(data, "cm_back"),
         "pm_icm_az_deg": -column(data, "az_forward") * column(data, "az_back"),
     }
+    for gate, suffix in BOOSTERS.items():
+        loops[f"pm_{gate}_deg"] = middlebrook(column(data, f"tv{suffix}"), column(data, f"ia{suffix}"))
     figures = {}
     for name, loop in loops.items():
         crossover, phase_margin = margin(frequency, loop)
         figures[name] = phase_margin
         figures[name.replace("pm_", "fc_").replace("_deg", "_hz")] = crossover
+    worst = min(BOOSTERS, key=lambda gate: figures[f"pm_{gate}_deg"])
+    figures["pm_booster_deg"] = figures[f"pm_{worst}_deg"]
+    figures["fc_booster_hz"] = figures[f"fc_{worst}_hz"]
     return figures
 
 

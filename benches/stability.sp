@@ -100,6 +100,22 @@ ijc 0 xa.cmc dc 0 ac 0
 ijz 0 xb.xicmfb_inv dc 0 ac 0
 ijm 0 icmb dc 0 ac 0
 
+* booster loops of the charge-transfer core, broken by Middlebrook's injection at each cascode gate: the cascode
+* fingers' gates are NET_cut, split off the booster output NET by benches/stability.py, so this deck runs only
+* through that script. The autozero core's gates are joined again.
+vjg_pn xa.xota_pgaten_cut xa.xota_pgaten dc 0 ac 0
+ijg_pn 0 xa.xota_pgaten_cut dc 0 ac 0
+vjg_pp xa.xota_pgatep_cut xa.xota_pgatep dc 0 ac 0
+ijg_pp 0 xa.xota_pgatep_cut dc 0 ac 0
+vjg_nn xa.xota_ngaten_cut xa.xota_ngaten dc 0 ac 0
+ijg_nn 0 xa.xota_ngaten_cut dc 0 ac 0
+vjg_np xa.xota_ngatep_cut xa.xota_ngatep dc 0 ac 0
+ijg_np 0 xa.xota_ngatep_cut dc 0 ac 0
+vkb_pn xb.xota_pgaten_cut xb.xota_pgaten 0
+vkb_pp xb.xota_pgatep_cut xb.xota_pgatep 0
+vkb_nn xb.xota_ngaten_cut xb.xota_ngaten 0
+vkb_np xb.xota_ngatep_cut xb.xota_ngatep 0
+
 .control
 set num_threads=1
 op
@@ -157,6 +173,42 @@ set azin = $curplot
 alter @ijz[acmag]=0
 alter @ijm[acmag]=1
 ac dec 20 10 1g
+set azout = $curplot
+alter @ijm[acmag]=0
+
+* runs 7 to 14: each booster loop, series voltage and shunt current at its cascode gate
+alter @vjg_pn[acmag]=1
+ac dec 20 10 1g
+set volts_pn = $curplot
+alter @vjg_pn[acmag]=0
+alter @ijg_pn[acmag]=1
+ac dec 20 10 1g
+set amps_pn = $curplot
+alter @ijg_pn[acmag]=0
+alter @vjg_pp[acmag]=1
+ac dec 20 10 1g
+set volts_pp = $curplot
+alter @vjg_pp[acmag]=0
+alter @ijg_pp[acmag]=1
+ac dec 20 10 1g
+set amps_pp = $curplot
+alter @ijg_pp[acmag]=0
+alter @vjg_nn[acmag]=1
+ac dec 20 10 1g
+set volts_nn = $curplot
+alter @vjg_nn[acmag]=0
+alter @ijg_nn[acmag]=1
+ac dec 20 10 1g
+set amps_nn = $curplot
+alter @ijg_nn[acmag]=0
+alter @vjg_np[acmag]=1
+ac dec 20 10 1g
+set volts_np = $curplot
+alter @vjg_np[acmag]=0
+alter @ijg_np[acmag]=1
+ac dec 20 10 1g
+set amps_np = $curplot
+alter @ijg_np[acmag]=0
 
 * readouts of each break, combined into loop gains and margins by the bench's post
 let tva = -({$volts}.v(xpa)-{$volts}.v(xna))/({$volts}.v(gpa)-{$volts}.v(gna))
@@ -168,9 +220,17 @@ let iai = -{$amps}.i(vji)
 let cm_back = {$outcm}.v(xa.cmc)/(({$outcm}.v(outpa)+{$outcm}.v(outna))/2)
 let cm_forward = (({$cmc}.v(outpa)+{$cmc}.v(outna))/2)/{$cmc}.v(xa.cmc)
 let az_forward = {$azin}.v(icmb)/{$azin}.v(xb.xicmfb_inv)
-let az_back = v(xb.xicmfb_inv)/v(icmb)
+let az_back = {$azout}.v(xb.xicmfb_inv)/{$azout}.v(icmb)
+let tvpn = -{$volts_pn}.v(xa.xota_pgaten)/{$volts_pn}.v(xa.xota_pgaten_cut)
+let iapn = -{$amps_pn}.i(vjg_pn)
+let tvpp = -{$volts_pp}.v(xa.xota_pgatep)/{$volts_pp}.v(xa.xota_pgatep_cut)
+let iapp = -{$amps_pp}.i(vjg_pp)
+let tvnn = -{$volts_nn}.v(xa.xota_ngaten)/{$volts_nn}.v(xa.xota_ngaten_cut)
+let iann = -{$amps_nn}.i(vjg_nn)
+let tvnp = -{$volts_np}.v(xa.xota_ngatep)/{$volts_np}.v(xa.xota_ngatep_cut)
+let ianp = -{$amps_np}.i(vjg_np)
 set wr_singlescale
 set wr_vecnames
-wrdata loops.txt tva iaa tvb iab tvi iai cm_back cm_forward az_forward az_back
+wrdata loops.txt tva iaa tvb iab tvi iai cm_back cm_forward az_forward az_back tvpn iapn tvpp iapp tvnn iann tvnp ianp
 .endc
 .end

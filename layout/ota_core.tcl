@@ -14,12 +14,14 @@ set ota_rows {
 
 # cmfb devices in pairs mirrored about the axis, the icmfb's between them
 set cmfb_pairs {MRP1 MRN1 MRP2 MRN2 MBP MBN MTP1 MTN1 MTP2 MTN2 MSP MSN MHP1 MHN1 MHP2 MHN2}
+# booster compensation caps in a row of their own above the ota's, each side mirrored about the axis
+set booster_caps {ota CQ1 ota CB1 ota CB2 ota CQ2}
 set caps {
     {cmfb CSP cmfb CCP cmfb CCN cmfb CSN}
     {icmfb CA1 icmfb CC icmfb CA2}
     {icmfb CS}
 }
-set labelled {CMC xicmfb_INV}
+set labelled {CMC xicmfb_INV xota_PGATEN xota_PGATEP xota_NGATEN xota_NGATEP}
 
 # the summing nodes, the outputs, cmc and the floating icmfb input get vss tracks and columns on both sides,
 # and that input a column on the right
@@ -386,6 +388,7 @@ foreach plan $ota_rows {
     }
     set y [row $y $items $rail]
 }
+set y [row $y [lmap {leaf name} $booster_caps {cap $leaf $name}]]
 
 # cmfb and icmfb transistors, nmos and pmos in a row each
 foreach type {nfet pfet} rail {VSS VDD} {

@@ -559,28 +559,69 @@ def test_margin_takes_the_first_crossover():
     assert phase_margin == pytest.approx(90, abs=0.5)
 
 
-def test_stability_file_and_bad_files(tmp_path):
-    names = ["tva", "iaa", "tvb", "iab", "tvi", "iai", "cm_back", "cm_forward", "az_forward", "az_back"]
-    second = {"pm_deg": 4e6, "pm_az_deg": 1e6, "pm_icm_deg": 2e6, "pm_cm_deg": 8e6, "pm_icm_az_deg": 0.5e6}
+BREAKS = (("tva", "iaa", "pm_deg"), ("tvb", "iab", "pm_az_deg"), ("tvi", "iai", "pm_icm_deg"), ("tvpn", "iapn", "pm_pgaten_deg"),
+          ("tvpp", "iapp", "pm_pgatep_deg"), ("tvnn", "iann", "pm_ngaten_deg"), ("tvnp", "ianp", "pm_ngatep_deg"))
+
+
+def loops_file(path, second):
+    """A stability readout whose loops have one pole at 10 Hz and a second one each. 1/(1 + T) = 1/(1 + Tv) +
+    1/(1 + Ti) is met with Tv = Ti = 2 T + 1, so each break needs both of its injections."""
     loops = {name: two_pole(1e5, 10, pole) for name, pole in second.items()}
-    # 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti), met with Tv = Ti = 2 T + 1, so each break needs both of its injections
     values = {}
-    for voltage, current, name in (("tva", "iaa", "pm_deg"), ("tvb", "iab", "pm_az_deg"), ("tvi", "iai", "pm_icm_deg")):
+    for voltage, current, name in BREAKS:
         values[voltage] = 2 * loops[name] + 1
         values[current] = -values[voltage] / (1 + values[voltage])
     values.update({"cm_forward": 2 * np.ones_like(FREQUENCY), "cm_back": -loops["pm_cm_deg"] / 2,
                    "az_forward": -loops["pm_icm_az_deg"] / 4, "az_back": 4 * np.ones_like(FREQUENCY)})
-    with open(tmp_path / "loops.txt", "w") as handle:
+    names = list(values)
+    with open(path, "w") as handle:
         handle.write("frequency " + " ".join(f"{name} {name}" for name in names) + "\n")
         for index, frequency in enumerate(FREQUENCY):
             handle.write(f"{frequency:.9e} " + " ".join(f"{values[name][index].real:.12e} {values[name][index].imag:.12e}" for name in names) + "\n")
+    return loops
+
+
+SECOND_POLES = {"pm_deg": 4e6, "pm_az_deg": 1e6, "pm_icm_deg": 2e6, "pm_cm_deg": 8e6, "pm_icm_az_deg": 0.5e6,
+                "pm_pgaten_deg": 3e6, "pm_pgatep_deg": 6e6, "pm_ngaten_deg": 12e6, "pm_ngatep_deg": 20e6}
+
+
+def test_stability_file_and_bad_files(tmp_path):
+    loops = loops_file(tmp_path / "loops.txt", SECOND_POLES)
     figures = measure.stability(measure.read_ac(tmp_path / "loops.txt"))
-    for name, pole in second.items():
+    for name in SECOND_POLES:
         crossover, expected = measure.margin(FREQUENCY, loops[name])
         assert figures[name] == pytest.approx(expected, abs=0.05)
         assert figures[name.replace("pm_", "fc_").replace("_deg", "_hz")] == pytest.approx(crossover, rel=1e-3)
-    assert len({round(figures[name]) for name in second}) == len(second)
+    assert len({round(figures[name]) for name in SECOND_POLES}) == len(SECOND_POLES)
     with open(tmp_path / "loops.txt", "w") as handle:
         handle.write("frequency tva tva iaa\n1 1 0 1\n2 1 0 1\n")
     with pytest.raises(measure.MeasureError):
         measure.read_ac(tmp_path / "loops.txt")
+
+
+def test_booster_margin_is_the_lowest_in_every_order(tmp_path):
+    # a second pole at 1.5 MHz and a 1e5 gain from 10 Hz: crossover near 1 MHz with about 34 degrees
+    gates = ["pm_pgaten_deg", "pm_pgatep_deg", "pm_ngaten_deg", "pm_ngatep_deg"]
+    expected_crossover, expected_margin = measure.margin(FREQUENCY, two_pole(1e5, 10, 1.5e6))
+    assert expected_margin == pytest.approx(180 - 90 - math.degrees(math.atan(expected_crossover / 1.5e6)), abs=0.5)
+    for weak in gates:
+        poles = dict(SECOND_POLES, **{gate: 20e6 for gate in gates})
+        poles[weak] = 1.5e6
+        loops_file(tmp_path / "loops.txt", poles)
+        figures = measure.stability(measure.read_ac(tmp_path / "loops.txt"))
+        assert figures["pm_booster_deg"] == pytest.approx(expected_margin, abs=0.05)
+        assert figures["fc_booster_hz"] == pytest.approx(expected_crossover, rel=1e-3)
+        assert all(figures[gate] > figures["pm_booster_deg"] + 20 for gate in gates if gate != weak)
+
+
+def test_booster_loop_of_the_wrong_sign_fails(tmp_path):
+    loops_file(tmp_path / "loops.txt", SECOND_POLES)
+    data = measure.read_ac(tmp_path / "loops.txt")
+    flipped = -(2 * two_pole(1e5, 10, 6e6) + 1)
+    data["tvpp"] = flipped
+    data["iapp"] = -flipped / (1 + flipped)
+    with pytest.raises(measure.MeasureError):
+        measure.stability(data)
+    del data["tvpp"]
+    with pytest.raises(measure.MeasureError):
+        measure.stability(data)
