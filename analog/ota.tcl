@@ -48,19 +48,19 @@ device MBM2 nfet_01v8_lvt {D NGATEP G NMIRP S VSS B VSS} {W 4 L 4 nf 1} {mirror 
 device MQT1 nfet_01v8_lvt {D PTAILN G VBN S VSS B VSS} {W 2 L 1 nf 1} {half unit, booster current}
 device MQA1 nfet_01v8 {D PGATEN G FOLDN S PTAILN B VSS} {W 4 L 2 nf 1} {senses the fold node, 4 um wide for its noise}
 device MQB1 nfet_01v8 {D PMIRN G VPS S PTAILN B VSS} {W 4 L 2 nf 1} {fold reference, matches the sense device}
-device MQD1 pfet_01v8_lvt {D PMIRN G PMIRN S VDD B VDD} {W 4 L 4 nf 1} {mirror diode, long for the booster's gain}
-device MQM1 pfet_01v8_lvt {D PGATEN G PMIRN S VDD B VDD} {W 4 L 4 nf 1} {mirror output, long for the booster's gain}
+device MQD1 pfet_01v8_lvt {D PMIRN G PMIRN S VDD B VDD} {W 4 L 2 nf 1} {mirror diode, L 2 puts the mirror pole near 30 MHz, above the booster loop's crossover}
+device MQM1 pfet_01v8_lvt {D PGATEN G PMIRN S VDD B VDD} {W 4 L 2 nf 1} {mirror output, matches the diode}
 device MQT2 nfet_01v8_lvt {D PTAILP G VBN S VSS B VSS} {W 2 L 1 nf 1} {half unit, booster current}
 device MQA2 nfet_01v8 {D PGATEP G FOLDP S PTAILP B VSS} {W 4 L 2 nf 1} {senses the fold node, 4 um wide for its noise}
 device MQB2 nfet_01v8 {D PMIRP G VPS S PTAILP B VSS} {W 4 L 2 nf 1} {fold reference, matches the sense device}
-device MQD2 pfet_01v8_lvt {D PMIRP G PMIRP S VDD B VDD} {W 4 L 4 nf 1} {mirror diode, long for the booster's gain}
-device MQM2 pfet_01v8_lvt {D PGATEP G PMIRP S VDD B VDD} {W 4 L 4 nf 1} {mirror output, long for the booster's gain}
+device MQD2 pfet_01v8_lvt {D PMIRP G PMIRP S VDD B VDD} {W 4 L 2 nf 1} {mirror diode, L 2 puts the mirror pole near 30 MHz, above the booster loop's crossover}
+device MQM2 pfet_01v8_lvt {D PGATEP G PMIRP S VDD B VDD} {W 4 L 2 nf 1} {mirror output, matches the diode}
 
 
 # booster compensation
-# each booster output gets a mim to the rail of its cascode, which brings the booster loop's crossover below the
-# fold and mirror poles (about 16 mhz) and keeps it above the autozero loop's crossover at every corner
+# each booster output gets a mim to the rail of its cascode, which brings the booster loop's crossover to 6 to 8 mhz,
+# below the fold and mirror poles (30 mhz and more) and above the autozero loop's crossover at every corner
 device CB1 cap_mim_m3_1 {c0 NGATEN c1 VSS} {W 10 L 10 MF 1} {nmos booster output, about 200 fF}
 device CB2 cap_mim_m3_1 {c0 NGATEP c1 VSS} {W 10 L 10 MF 1} {nmos booster output, about 200 fF}
-device CQ1 cap_mim_m3_1 {c0 PGATEN c1 VDD} {W 11 L 11 MF 1} {pmos booster output, about 240 fF}
-device CQ2 cap_mim_m3_1 {c0 PGATEP c1 VDD} {W 11 L 11 MF 1} {pmos booster output, about 240 fF}
+device CQ1 cap_mim_m3_1 {c0 PGATEN c1 VDD} {W 14 L 14 MF 1} {pmos booster output, about 390 fF}
+device CQ2 cap_mim_m3_1 {c0 PGATEP c1 VDD} {W 14 L 14 MF 1} {pmos booster output, about 390 fF}
