@@ -173,3 +173,95 @@ own rows). No limit was eased for any finding.
        input are labelled in the drawn core's top cell, and the benches reach them as
        xcore.cmc and xcore.xicmfb_inv.
      - LVS of signoff/ota_core.toml; the stability and noise benches on the extracted core.
+
+Third review
+------------
+
+The built front end was reviewed a third time by running it as a designer would: operating points at
+full scale, each booster loop broken at its gate, the noise device list, the model against planted slips,
+the flow's timing arcs and the drawn core. Its findings, and the changes made, are below. Figures are from
+``signoff sim signoff/stelric.toml BENCH --samples 0`` at the five corners, on the extracted core, unless a
+row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - The PMOS sources work in triode at every corner. At ss_hot and +250 fF, MP1 and MP2 had
+       VSD 0.194 V against a VDS,sat of 0.221 V, and the PMOS boosters made 46% of the output
+       noise through them (0.46 fF at ss_hot).
+     - serious
+     - The PMOS source unit is three times its old W/L (48 um by 2 um) in the bias block and at
+       every copy of VBP, the cascodes are twice as wide, each side has one sink unit, and VNS
+       and VPS were moved so that the four stacked devices share the margin. The smallest
+       VDS - VDS,sat at ±full scale is 51.6 mV for the sources (ff_hot), 45.9 mV for the PMOS
+       cascodes, 60.6 mV for the NMOS cascodes and 48.3 mV for the sinks (ss_hot). The PMOS
+       boosters now make 9.4% of the output noise at ss_hot, and the estimate is 0.294 fF at tt
+       and 0.357 fF at its worst corner (ss_hot_high).
+     - Project rows headroom_source, headroom_pmos_cascode, headroom_nmos_cascode and
+       headroom_sink (the operating-point bench, at least 30 mV at every corner); project row
+       noise_target (at most 0.42 fF at every corner); row noise.
+   * - The PMOS booster loops, broken at their cascode gates, had 48.6 to 54.6 degrees.
+     - serious
+     - 390 fF at each PMOS booster output and 200 fF at each NMOS booster output, and a PMOS
+       booster mirror of 4 um by 2 um, whose pole had sat near 10 MHz. The PMOS loops keep 62.5
+       to 67.3 degrees at 4.9 to 7.1 MHz, above the autozero loop's crossover at each corner, and
+       the NMOS loops 75.7 to 78.0 degrees.
+     - Row stability_booster (the stability bench breaks each of the four loops at the gate it
+       drives on the extracted core, with the charge-transfer loop closed).
+   * - A sensor whose rest capacitance is 12% above 2 pF rails the ICMFB: ICM at 0.017 V and a
+       conversion error of -3.14% at ss_hot.
+     - serious
+     - The sensor's rest capacitance is specified as 1.8 to 2.2 pF a side, and Cicm is twelve
+       MIM units of 6.92 um a side (about 1.15 pF) (see the finding on Cicm). With 2.2 pF at
+       ss_hot ICM stays above 0.40 V and the conversion error is -0.68% at +200 fF; with 1.8 pF at
+       ss_hot_high ICM stays 0.53 V from VDD.
+     - Project rows conversion_c0_high, conversion_c0_low, conversion_full_neg_c0_high,
+       conversion_full_neg_c0_low and the xcm_shift and ICM rows of each (the conversion bench's
+       sensor capacitance as a parameter, at ss_hot, ss_hot_high and ss_cold).
+   * - At ss, 125 C with the passives high, ICM rose to 1.375 V, where M6 and MC6 leave
+       saturation, and the noise estimate was highest (0.469 fF).
+     - moderate
+     - The fifth corner ss_hot_high is in the locked limits and every row runs there. ICM now
+       stays 0.64 V from VDD there, and the noise estimate is 0.357 fF.
+     - Every row at ss_hot_high; project rows icmfb_high_hot_high and the C0 rows.
+   * - The whole-front-end ramp judged each sample flagged valid against the settled output at
+       1.62 V, so a correct conversion 0.18% lower at 1.58 V was counted as wrong.
+     - moderate
+     - RAMP_FIX
+     - Project row ramp_cases.
+   * - The model's agreement could not see its OTA: the OTA gain scaled by 0.1, the sign of β
+       flipped, the finite-gain term deleted and the gain table mirrored each moved
+       gain_match_pct by under 0.5 points.
+     - moderate
+     - A project row compares the model's conversion error with the transistors' at +200 and
+       -250 fF. The characterisation fails when the gain table does not span beyond ±full scale
+       or the loop's time constant is not positive, and INL is taken over the magnitude of the
+       span. The model now agrees within 0.066 points at every corner. Of the slips, run with
+       the OTA before this review, the gain times 0.1 moved the row past its limit at every
+       corner and the sign of β at three; the deleted finite-gain term and the mirrored table
+       (the table is symmetric) were missed.
+     - Project row model_error_match; planted fault model_gain_sign; tests/test_model.py.
+   * - The sequencer's asynchronous paths were untimed, because OpenSTA leaves preset and clear
+       arcs off, so a slip that takes VALID from HOLD alone passed the flow.
+     - moderate
+     - The flow enables those arcs, bounds PD and BRDY to HOLD and VALID at 5 ns, and gives HOLD
+       and VALID their output budget inside PH1's 2.2 us.
+     - Rows flow_violations, flow_setup and flow_hold.
+   * - The drawn core's matching is one-dimensional and 90% of its area is channels.
+     - moderate
+     - Not yet fixed. The compact redraw with a two-dimensional common-centroid pair, unit
+       capacitor arrays and a check of the extracted couplings' symmetry stands in the pending
+       list. The devices added after this review were placed in the present plan.
+     - Pending entry core_redraw.
+   * - Cicm of 0.8 pF could not return ±0.344 pC at cap_low with C0 at 2.2 pF.
+     - serious
+     - Cicm is twelve units a side in the top level and in the stability benches, which lowers
+       β to 0.059 to 0.068. The OTA's gain at full scale in the model's block runs is 92.0 to
+       99.1 dB, against the 64 dB that this β needs.
+     - The C0 rows; rows conversion and noise.
+   * - The headroom budget holds only at 1.62 V, while samples are flagged valid from about
+       1.54 V.
+     - medium
+     - LOWSUPPLY_FIX
+     - Project row ramp_cases.
