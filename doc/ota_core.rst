@@ -12,7 +12,7 @@ Port                   Direction  Function
 VDD, VSS               supply     one supply, 1.62 to 1.98 V
 INP, INN               in         summing nodes XP and XN, gates of the input pair
 OUTP, OUTN             out        differential output, OUTP = +A (INP - INN)
-ICM                    out        drives the bottom plates of the two 0.4 pF Cicm
+ICM                    out        drives the bottom plates of the two Cicm (about 1.15 pF each)
 VCM                    in         output common-mode reference, VDD / 2
 VBN, VBP, VCN, VCP     in         unit bias lines from the bias block
 VNS, VPS               in         booster references, the sinks' level above VSS and the fold nodes' below VDD
@@ -24,11 +24,11 @@ HOLD, HOLDB            in         high during power-down and wake-up
 OTA
 ---
 
-The input pair is nfet_01v8_lvt in weak inversion, on a tail of NMOS bias units. Its drains fold into PMOS source units, and PMOS cascodes carry the rest of the source current down to the outputs. NMOS cascodes and sinks close the output branches. All four sink units take CMC, so the common-mode loop steers the whole sink current. Every current is set by a count of units matched to the bias lines (5 uA each at tt).
+The input pair is nfet_01v8_lvt in weak inversion, on a tail of NMOS bias units. Its drains fold into PMOS source units, and PMOS cascodes carry the rest of the source current down to the outputs. NMOS cascodes and sinks close the output branches. The sink of each side is one unit on CMC, so the common-mode loop steers the whole sink current. Every current is set by a count of units matched to the bias lines (5 uA each at tt).
 
-Every cascode gate is driven by a booster of its own. The NMOS booster of each side is a pfet_01v8_lvt pair with an NMOS mirror load on half a PMOS unit. It compares the sink with VNS and drives the NMOS cascode's gate, so the sink is held at VNS (0.18 V at tt, 0.23 V at ss_hot) and the output resistance of the branch is the sink's times the cascode's gm·ro times the booster's gain. The PMOS booster is the mirror image, an nfet_01v8 pair with a PMOS mirror load on half an NMOS unit, which holds the fold node at VPS (0.14 V below VDD at tt, 0.19 V at ss_hot). VNS and VPS are drops of the unit current on resistors of the bias block, so they follow the overdrive of the units over the corners.
+Every cascode gate is driven by a booster of its own. The NMOS booster of each side is a pfet_01v8_lvt pair with an NMOS mirror load on half a PMOS unit. It compares the sink with VNS and drives the NMOS cascode's gate, so the sink is held at VNS (0.18 V at tt, 0.20 V at ss_hot) and the output resistance of the branch is the sink's times the cascode's gm·ro times the booster's gain. The PMOS booster is the mirror image, an nfet_01v8 pair with a PMOS mirror load on half an NMOS unit, which holds the fold node at VPS (0.19 V below VDD at tt, 0.21 V at ss_hot). Each booster output carries a MIM capacitor to its cascode's rail, which sets its loop's crossover (see Booster loops). VNS and VPS are drops of the unit current on resistors of the bias block, so they follow the overdrive of the units over the corners (final values of ``signoff sim signoff/stelric.toml startup --samples 0``).
 
-The boosters are there because plain cascodes cannot keep their gain at full scale. At ss_hot with dC = ±250 fF the outputs reach VCM ± 0.45 V, which leaves 0.35 V to each rail for a source and a cascode, and at 125 C each device needs four to five thermal voltages before its output resistance recovers. With boosters a cascode left 0.1 V still multiplies the source's output resistance by the booster gain. The boosters' inputs must sit a full VSD above the cascode gate they drive: the NMOS boosters use standard-threshold pfet_01v8 2/1, and the PMOS boosters standard-threshold nfet_01v8 4/2, whose thresholds exceed the cascode's own VGS. With lvt inputs the NMOS boosters were in triode at ff and 125 C (VSD 0.33 V against a VDS,sat of 0.47 V, a gain of 2.3). The PMOS booster inputs are four times wider than the first cut, because at 1 um the four of them made 45% of the output noise.
+The boosters are there because plain cascodes cannot keep their gain at full scale. At ss_hot with dC = ±250 fF the outputs reach VCM ± 0.46 V, which leaves about 0.35 V to each rail for a source and a cascode, and at 125 C each device needs four to five thermal voltages before its output resistance recovers. The PMOS source unit is 48 um by 2 um, three times the W/L of the first cut, in the OTA, the ICMFB and the bias block alike, so its VDS,sat is low enough that the source stays in saturation with its cascode (see Headroom). The boosters' inputs must sit a full VSD above the cascode gate they drive: the NMOS boosters use standard-threshold pfet_01v8 2/1, and the PMOS boosters standard-threshold nfet_01v8 4/2, whose thresholds exceed the cascode's own VGS. With lvt inputs the NMOS boosters were in triode at ff and 125 C (VSD 0.33 V against a VDS,sat of 0.47 V, a gain of 2.3). The PMOS booster inputs are four times wider than the first cut, because at 1 um the four of them made 45% of the output noise.
 
 With the common-mode loop closed, the weaker output branch sets the differential gain (4 R1 R2 / (R1 + R2) for branch resistances R1 and R2), so every branch must hold its gain at full scale, and the sizing takes the full-scale gain with that loop closed.
 
@@ -37,19 +37,51 @@ Device         Kit device          Size (W / L in um, nf)     Reason
 =============  ==================  =========================  ====================================
 MT             nfet_01v8_lvt       16 / 1, 4                  4 units, GP result
 M1, M2         nfet_01v8_lvt       96 / 1, 24                 24 fingers, GP result
-MP1, MP2       pfet_01v8_lvt       32 / 1, 4                  4 units, half the tail plus sink
-MPC1, MPC2     pfet_01v8_lvt       40 / 1, 5                  5 fingers, GP result, own well
-MNC1, MNC2     nfet_01v8_lvt       16 / 0.5, 4                4 fingers, GP result
-MN1 to MN4     nfet_01v8_lvt       4 / 1, 1                   1 unit each, all on CMC
-MBT1, MBT2     pfet_01v8_lvt       4 / 1, 1                   NMOS booster tail, half unit
+MP1, MP2       pfet_01v8_lvt       144 / 2, 12                3 units, half the tail plus the sink
+MPC1, MPC2     pfet_01v8_lvt       80 / 1, 10                 twice the GP width, own well
+MNC1, MNC2     nfet_01v8_lvt       32 / 0.5, 8                twice the GP width
+MN1, MN2       nfet_01v8_lvt       4 / 1, 1                   1 unit each, on CMC
+MBT1, MBT2     pfet_01v8_lvt       24 / 2, 2                  NMOS booster tail, half unit
 MBA, MBB       pfet_01v8           2 / 1, 1                   NMOS booster pair, headroom
 MBD, MBM       nfet_01v8_lvt       4 / 4, 1                   NMOS booster mirror, gain
+CB1, CB2       cap_mim_m3_1        10 x 10                    NMOS booster output, about 200 fF
 MQT1, MQT2     nfet_01v8_lvt       2 / 1, 1                   PMOS booster tail, half unit
 MQA, MQB       nfet_01v8           4 / 2, 1                   PMOS booster pair, noise and headroom
-MQD, MQM       pfet_01v8_lvt       4 / 4, 1                   PMOS booster mirror, gain
+MQD, MQM       pfet_01v8_lvt       4 / 2, 1                   PMOS booster mirror, pole near 30 MHz
+CQ1, CQ2       cap_mim_m3_1        14 x 14                    PMOS booster output, about 390 fF
 =============  ==================  =========================  ====================================
 
-The switched-capacitor CMFB sets the output mean at VCM + (CMC - VBN), so the mean is off by the CMC offset that the sinks need to balance the sources. The PMOS sources work 0.2 V from VDD at ss_hot, close to their VDS,sat, and deliver less than their bias diode, so in the full-scale bench of the whole sign-off run (extracted core) the output mean sits 24 to 28 mV below VCM at ss_hot, 18 to 23 mV below at ff_hot, 6 to 8 mV below at tt and 2 mV above at ss_cold, in PH1 and PH2. Steering all four sink units halves that offset against steering two (scratch operating points of an earlier sizing with an ideal common-mode servo).
+The switched-capacitor CMFB sets the output mean at VCM + (CMC - VBN), so the mean is off by the CMC offset that the sinks need to balance the sources. In the full-scale runs below (``signoff sim signoff/stelric.toml fullscale_pos --samples 0``, extracted core) the output mean at the sampling edge sits 45 mV below VDD / 2 at ss_cold, 17 mV below at tt, 10 mV below at ss_hot_high, within 1 mV at ss_hot and 6 mV above at ff_hot. Each output then swings ±0.46 V about its mean into the next stage's load at every corner.
+
+Headroom
+--------
+
+Four devices are stacked between each output and its rail: the PMOS source and cascode above, the NMOS cascode and sink below. The boosters hold the fold node at VPS and the sink at VNS, so VDD - VPS is the source's VDS and VNS the sink's, and the cascodes take what the swing leaves. VNS and VPS are set by R2 and R3 of the bias block, so that at ss_hot and ±full scale, where the stack is shortest, the four margins are within a few millivolts of each other. The operating-point bench (benches/operating.py) runs the whole front end at dC = +250 fF and -250 fF, finds the stacked devices of the core by their nets in the netlist that it simulates, and reads VDS - VDS,sat of each 5 ns before the sampling edge. Its four rows hold each group at 30 mV or more.
+
+=====================  ======  =======  ======  ===========  ======
+Smallest margin (mV)   tt      ss_cold  ss_hot  ss_hot_high  ff_hot
+=====================  ======  =======  ======  ===========  ======
+PMOS sources           74.2    92.0     57.3    71.6         51.6
+PMOS cascodes          264.2   289.6    45.9    184.2        217.9
+NMOS cascodes          240.5   217.3    60.6    169.6        236.2
+NMOS sinks             81.9    79.7     48.3    71.8         68.8
+=====================  ======  =======  ======  ===========  ======
+
+The figures are from ``signoff sim signoff/stelric.toml operating --samples 0`` at the five corners, extracted core. The first cut had -10 to -28 mV at the sources at every corner, because the boosters held the fold node at a VPS drop below their VDS,sat, and the sources then turned the PMOS boosters' input noise into fold-node current (46% of the output noise at ss_hot).
+
+Samples can be flagged valid from the lowest supply trip, about 1.54 V, where each half of the stack is 40 mV shorter. The same bench at 1.54 V and ff_hot (``--at vdd=1.54``) leaves 34.4 mV at the sources, 13.2 mV at the PMOS cascodes, 53.8 mV at the NMOS cascodes and 53.3 mV at the sinks, and the full-scale benches at that supply convert +250 fF 2.8% low and -250 fF 2.3% low in their first two valid samples. At ss_hot the supply detector holds the front end in power-down at 1.54 V, so no sample is converted there. The whole-front-end ramp judges the samples flagged valid below 1.62 V (see the sign-off configuration's row ramp_cases).
+
+Booster loops
+-------------
+
+Each booster loop is broken at the cascode gate that it drives, on the extracted core with the charge-transfer loop closed. benches/stability.py moves the gates of the cascode fingers of the netlist to a net of their own, and the deck injects Middlebrook's series voltage and shunt current between that net and the booster's output, one run each. Each loop's dominant pole is its booster's output, and the loop must cross between the autozero loop's crossover (4.3 to 6.3 MHz) and the main loop's second pole (above 12 MHz). A capacitor at each booster output sets the crossover, 390 fF on the PMOS boosters and 200 fF on the NMOS boosters. The PMOS booster's mirror pole sat near 10 MHz with the first 4 um by 4 um mirror, so the mirror is 4 um by 2 um, which puts it near 30 MHz. The note on the PMOS booster loops gives the attempts.
+
+A gain-boosted stage can settle with a slow doublet, a pole-zero pair that the booster loop leaves close together inside the main loop's bandwidth. One full-scale run (+250 fF) at ss_hot and one at ss_cold were read over the long last PH2, with the leakage droop fitted over its last 4 us and removed as the settling figure does. At ss_cold the residual falls from 92 ppm at 1 us to 0.6 ppm at 1.5 us and is below 0.05 ppm from 1.75 us to the sampling edge at 2.58 us. At ss_hot it is 0.03 ppm at 1 us, and then a slow tail of -1.8 to -2.3 ppm from 1.25 to 2 us that has decayed to -1.6 ppm at the sampling edge and -0.15 ppm at 6 us. That tail is 600 times below the 0.1% settling limit (``signoff sim signoff/stelric.toml fullscale_pos --samples 0``, extracted core).
+
+Noise
+-----
+
+At ss_hot the device list of the noise bench's .noise runs (extracted core), taken over the charge-transfer noise and the PH1 noise frozen on the summing nodes, gives the input pair 42.9% of the output noise power, the PMOS sources 21.8%, the sinks 17.7%, the PMOS boosters 9.4%, the switches 5.4%, the PMOS cascodes 1.5% and the NMOS boosters 0.7%. The boosters' share was 46% in the first cut. The estimate of the noise bench is 0.294 fF at tt, 0.247 fF at ss_cold, 0.334 fF at ss_hot, 0.357 fF at ss_hot_high and 0.342 fF at ff_hot (``signoff sim signoff/stelric.toml noise --samples 0``, extracted core).
 
 CMFB
 ----
@@ -65,7 +97,7 @@ ICMFB
 
 A 1 pF MIM capacitor connects TAIL to the inverting input (INV) of a two-stage Miller amplifier whose output is ICM. While P1E is high, a transmission gate shorts INV to ICM, so the capacitor stores TAIL minus the amplifier's trip point and the amplifier's offset is cancelled. When P1E falls the gate opens, and from then on a rise of TAIL lowers ICM. ICM pulls both summing nodes down through Cicm, and the input pair, acting as a source follower, brings TAIL back to its sampled value. The summing-node common mode therefore returns to its value at the fall of P1E. The non-inverting input is VCP, which lies near mid-supply at every corner, so ICM has room for the swing of about 0.6 V in either direction that the worst Cref mismatch needs.
 
-The first stage is a pfet_01v8_lvt pair in weak inversion on one PMOS unit (5 uA) with a cascoded NMOS mirror, whose cascodes take VCN. The second stage is an nfet_01v8_lvt common source on three PMOS units (15 uA) with cascodes on VCP, so the block draws 20 uA. The loop from ICM through Cicm back to TAIL has an attenuation of about 0.055, so the amplifier's own crossover is kept near 13 MHz by a 0.4 pF Miller capacitor. In autozero the amplifier is in unity gain instead, so a second Miller capacitor of 2.6 pF is switched in parallel while P1E is high.
+The first stage is a pfet_01v8_lvt pair in weak inversion on one PMOS unit (5 uA) with a cascoded NMOS mirror, whose cascodes take VCN. The second stage is an nfet_01v8_lvt common source on three PMOS units (15 uA) with cascodes on VCP, so the block draws 20 uA. The loop from ICM through Cicm back to TAIL attenuates by Cicm over the summing node's capacitance, so the amplifier's own crossover is kept near 13 MHz by a 0.4 pF Miller capacitor. In autozero the amplifier is in unity gain instead, so a second Miller capacitor of 2.6 pF is switched in parallel while P1E is high.
 
 The autozero switch is a T of two lvt transmission gates, because ordinary devices do not conduct at mid-supply at ss_cold. The INV side (MZN, MZP) opens on P1E and carries half-size dummies on INV to cancel its charge injection. The ICM side (MYN, MYP) opens on P1, 50 ns later, and at the same edge MG, an nfet_01v8 of 0.5 um length, holds the T's middle node AZM at VCP, near ICM's autozero level, until the next PH1. ICM moves by up to 0.6 V in PH2, and across a single gate the drawn core coupled 1.4 fF of it into the floating INV, which moved the summing-node common mode by 1.3 mV. With the middle held, ICM couples only into AZM. The drawn core keeps AZM between VSS tracks, because 2.9 fF from AZM to the CMFB's refresh plate TOPP took the shift to -1.7 mV at ss_cold. Leakage into INV at 125 C makes TAIL drift in PH2, by 0.025 mV/us at ss_hot with the 1 pF sampling capacitor.
 
@@ -77,12 +109,12 @@ MZN, MYN       nfet_01v8_lvt       0.84 / 0.15, 1             autozero, INV and 
 MZP, MYP       pfet_01v8_lvt       0.84 / 0.35, 1             autozero, INV and ICM sides of the T
 MG             nfet_01v8           0.42 / 0.5, 1              hold of the T's middle at VCP, long for sleep leakage
 MDN, MDP       lvt                 0.42 / 0.15 and 0.35, 1    half-size dummies
-MT             pfet_01v8_lvt       8 / 1, 1                   first stage, 1 unit
+MT             pfet_01v8_lvt       48 / 2, 4                  first stage, 1 unit
 MA, MB         pfet_01v8_lvt       16 / 1, 2                  pair, weak inversion for headroom
 M3, M4         nfet_01v8_lvt       4 / 2, 1                   mirror load
 MC3, MC4       nfet_01v8_lvt       4 / 0.5, 1                 mirror cascode, unit
 M5             nfet_01v8_lvt       24 / 2, 6                  second stage, 6 times M4
-M6             pfet_01v8_lvt       24 / 1, 3                  second stage, 3 units
+M6             pfet_01v8_lvt       144 / 2, 12                second stage, 3 units
 MC6            pfet_01v8_lvt       24 / 0.5, 3                load cascode, 3 units
 CC             cap_mim_m3_1        14 x 14                    Miller, about 0.4 pF
 CA1, CA2       cap_mim_m3_1        25.4 x 25.4 each           extra Miller in autozero, 2.6 pF
@@ -119,19 +151,23 @@ Loop stability
 
 The stability bench holds two ota_core instances with the real bias cell, one in the PH2 state and one in the PH1 state, with kit MIM capacitors for Cf, Cref and Cicm, 2 pF sensor sides, 1.3 pF on each summing node and 1.1 pF on each output. Large inductors set the operating point that the switched circuits would leave and are open at every analysed frequency. The differential loops are broken at the OTA inputs and the ICMFB loop at ICM by Middlebrook's double injection, which keeps every load in place. The CMFB loop and the ICMFB autozero loop lie inside ota_core, so each loop gain is taken as -A B from shunt current injections at two nodes of the loop (the output mean and CMC, or ICM and INV), where A and B are the responses of each node to the other. The deck writes the readouts of each break, and the bench's post (benches/measure.py) combines them into loop gains and takes each crossover and margin. It gives no margin when a loop is not negative feedback at 1 kHz or a crossover is not found.
 
-The figures below come from the whole ``signoff run signoff/stelric.toml`` at its four corners, with the extracted core, the bias block's schematic, and S1 and S2 as lvt transmission gates of a 4 um NMOS and an 8 um PMOS, the sizes of the switch block. Crossovers are at ss_hot.
+The figures below come from ``signoff sim signoff/stelric.toml stability --samples 0`` at the five corners, with the extracted core, the bias block's schematic, and S1 and S2 as lvt transmission gates of a 4 um NMOS and an 8 um PMOS, the sizes of the switch block. Crossovers are at ss_hot.
 
-=================  =============================================  =========  ======  =======  ======  ======
-Figure             Loop                                           Crossover  tt      ss_cold  ss_hot  ff_hot
-=================  =============================================  =========  ======  =======  ======  ======
-pm_deg             differential, PH2                              1.73 MHz   87.0    86.9     86.7    86.9
-pm_az_deg          differential, PH1 autozero through S1          6.36 MHz   78.6    76.9     74.6    77.0
-pm_cm_deg          output common mode with the CMFB, PH2          8.29 MHz   85.4    84.2     85.2    85.9
-pm_icm_deg         summing-node common mode with the ICMFB, PH2   0.74 MHz   85.3    85.9     85.1    84.6
-pm_icm_az_deg      ICMFB amplifier in autozero, PH1               2.31 MHz   70.6    92.6     79.2    65.4
-=================  =============================================  =========  ======  =======  ======  ======
+==================  ============================================  =========  ====  =======  ======  ===========  ======
+Figure              Loop                                          Crossover  tt    ss_cold  ss_hot  ss_hot_high  ff_hot
+==================  ============================================  =========  ====  =======  ======  ===========  ======
+pm_deg              differential, PH2                             1.69 MHz   84.8  83.4     85.2    84.9         85.0
+pm_az_deg           differential, PH1 autozero through S1         6.34 MHz   69.5  64.1     68.9    71.7         70.1
+pm_cm_deg           output common mode with the CMFB, PH2         4.33 MHz   85.5  84.7     85.7    85.0         85.9
+pm_icm_deg          summing-node common mode with the ICMFB, PH2  2.42 MHz   75.3  74.8     74.0    74.4         74.9
+pm_icm_az_deg       ICMFB amplifier in autozero, PH1              2.34 MHz   66.3  62.5     72.1    71.4         65.5
+pm_pgaten_deg       PMOS booster, OUTN side                       7.14 MHz   64.5  62.6     65.1    67.6         67.4
+pm_pgatep_deg       PMOS booster, OUTP side                       7.15 MHz   64.2  62.5     64.7    67.3         66.9
+pm_ngaten_deg       NMOS booster, OUTN side                       7.56 MHz   77.0  77.8     76.3    78.0         76.2
+pm_ngatep_deg       NMOS booster, OUTP side                       7.64 MHz   76.5  77.3     75.8    77.5         75.7
+==================  ============================================  =========  ====  =======  ======  ===========  ======
 
-The same bench was run once, outside sign-off, at four crossings that no corner holds (ss, -40 C, 1.62 V, resistors and capacitors low; ff, 125 C, 1.62 V, low; ff, -40 C, 1.98 V, high; ss, 125 C, 1.62 V, high). The lowest margins there were 72.9 degrees for the autozero loop (ss, -40 C, low) and 64.1 degrees for the ICMFB amplifier in autozero (ff, -40 C, high).
+pm_booster_deg is the lowest of the four booster margins. The ICMFB loop has AC runs of its own, because on the extracted core a differential injection leaks into the tail, which that loop senses.
 
 With the first switches, a 1 um NMOS and a 2 um PMOS, the same deck run outside sign-off with the kit's corner model files gave an autozero margin of 49.9 degrees at ss_hot and 21.6 degrees at ss_cold, and 51.3 degrees for the PH2 loop at ss_cold. Their resistance at VDD / 2 was 15 kOhm at ss_hot and 313 kOhm at ss_cold, and with the 6.2 pF of the summing node it put a pole inside the loop. The PH1 crossover cannot be lowered below 2.9 times the 0.81 MHz that PH2 settling needs, so the switches were widened rather than the OTA changed.
 
