@@ -46,7 +46,7 @@ VEX         in         0.8 V            excitation reference
 VCM         in         VDD / 2          output common-mode reference
 INP, INN    analog     near VCM         summing nodes, to the sensor's sense electrodes
 EXC         out        VSS to VEX       drive of the sensor's common electrode
-OUTP, OUTN  out        VCM ± 0.46 V     differential output, valid at the falling edge of PH2
+OUTP, OUTN  out        mean ± 0.46 V    differential output, valid at the falling edge of PH2, mean VDD / 2 - 45 mV to VDD / 2 + 6 mV
 VALID       out        CMOS             high in every period whose sample is valid
 ==========  =========  ===============  =====================================================================
 
@@ -59,7 +59,7 @@ Condition                          Value
 Supply                             1.62 to 1.98 V
 Temperature                        -40 to 125 C
 Sample rate                        200 kS/s (5 us period)
-Sensor                             2 pF a side, ΔC within ±250 fF
+Sensor                             rest capacitance 1.8 to 2.2 pF a side (2 pF nominal), ΔC within ±250 fF
 Sensor wiring                      1 pF from each of INP, INN and EXC to VSS
 Load                               1 pF from each output to VSS
 Host source impedance              100 Ω on PD and the phases, 50 Ω on VEX, 200 Ω on VCM

@@ -95,23 +95,23 @@ The figures come from ``signoff sim signoff/stelric.toml model --corner CORNER -
 ===========  ==============  =======  =====================  =====================  ============  ============  ========  =============  =====  =========
 Corner       gain_match_pct  inl_pct  Error, model, +200 fF  Error, model, -250 fF  Gap, +200 fF  Gap, -250 fF  A at 0 V  A, full scale  β      Crossover
 ===========  ==============  =======  =====================  =====================  ============  ============  ========  =============  =====  =========
-tt           -0.017          0.0003   -0.550%                -0.550%                -0.017        -0.041        88.4 dB   88.1 dB        0.074  1.47 MHz
-ss_cold      -0.035          0.0015   -0.683%                -0.687%                -0.035        -0.055        74.2 dB   73.9 dB        0.080  1.16 MHz
-ss_hot       0.079           0.0133   -0.654%                -0.689%                +0.078        +0.039        86.9 dB   82.2 dB        0.068  1.82 MHz
-ss_hot_high  -0.053          0.0012   -0.484%                -0.486%                -0.053        -0.072        88.7 dB   87.7 dB        0.079  1.44 MHz
-ff_hot       0.019           0.0010   -0.630%                -0.633%                +0.019        -0.011        88.6 dB   88.0 dB        0.067  1.76 MHz
+tt           0.011           0.0001   -0.515%                -0.516%                +0.011        -0.014        99.3 dB   99.1 dB        0.062  1.71 MHz
+ss_cold      0.066           0.0001   -0.456%                -0.457%                +0.066        +0.045        97.1 dB   96.9 dB        0.065  1.79 MHz
+ss_hot       0.059           0.0027   -0.607%                -0.614%                +0.059        +0.030        95.1 dB   92.6 dB        0.059  1.71 MHz
+ss_hot_high  0.006           0.0003   -0.457%                -0.458%                +0.006        -0.012        96.7 dB   96.1 dB        0.068  1.36 MHz
+ff_hot       -0.005          0.0004   -0.616%                -0.617%                -0.005        -0.038        92.4 dB   92.0 dB        0.058  1.59 MHz
 ===========  ==============  =======  =====================  =====================  ============  ============  ========  =============  =====  =========
 
-The transistors' errors in the same runs are -0.532 and -0.509% at tt, -0.649 and -0.632% at ss_cold, -0.732 and -0.727% at ss_hot, -0.430 and -0.415% at ss_hot_high and -0.650 and -0.622% at ff_hot, at +200 and -250 fF.
+The transistors' errors in the same runs are -0.526 and -0.501% at tt, -0.522 and -0.502% at ss_cold, -0.666 and -0.644% at ss_hot, -0.463 and -0.446% at ss_hot_high and -0.611 and -0.579% at ff_hot, at +200 and -250 fF.
 
 The rows model_match (within ±2%) and inl (at most 0.1% of full scale, a stretch row) are met at every corner, and so are the project rows model_linearity, which gates the same INL figure, and model_error_match, which holds error_match_pts within ±0.1 points. The planted fault vns_resistor gives R2 of the bias block one zero too many, which raises the sinks from 0.23 to 0.43 V at ss_hot. The gain at zero output hardly moves, but at full scale it falls to 63.1 dB at ss_hot and 56.8 dB at ff_hot, and the model's INL rises to 0.31 and 0.35% of full scale there.
 
 Agreement with the transistors
 ------------------------------
 
-Of the conversion error, about 0.5% comes from the wiring across Cf and the rest, 0.05 to 0.25% at the five corners, from the OTA's finite gain. The row model_match compares the model's gain with the transistors' within ±2%, which tests Vex, Cf and the factor 2 but leaves the OTA's share unseen. The row model_error_match compares the errors themselves, at +200 fF and at -250 fF, within ±0.1 points.
+Of the conversion error, about 0.5% comes from the wiring across Cf and the rest from the OTA's finite gain. That share was 0.05 to 0.25% at the five corners with the OTA before its sources were widened, and is 0.01 to 0.04% with the present OTA (A at full scale 92.0 to 99.1 dB). The row model_match compares the model's gain with the transistors' within ±2%, which tests Vex, Cf and the factor 2 but leaves the OTA's share unseen. The row model_error_match compares the errors themselves, at +200 fF and at -250 fF, within ±0.1 points.
 
-Four slips of the model were tried by hand on scratch copies of the model and of each corner's parameter file, outside CI, with the transistor errors of the runs above. The table gives error_match_pts. A slip counts as caught where a corner falls outside ±0.1 points.
+Four slips of the model were tried on scratch copies of the model and of each corner's parameter file, outside CI, with the OTA before its sources were widened, whose gain at full scale was 73.9 to 88.1 dB. They were not run again with the present OTA. The table gives error_match_pts. A slip counts as caught where a corner falls outside ±0.1 points.
 
 ========================  ======  =======  ======  ===========  ======  =============================
 Slip                      tt      ss_cold  ss_hot  ss_hot_high  ff_hot  Caught
