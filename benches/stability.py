@@ -61,9 +61,14 @@ def split_gates(netlist, gates=GATES, core="ota_core"):
 
 
 def deck(bench, header, netlist):
-    """The bench deck with the sign-off header and netlist in place of its own copy of the core."""
+    """The bench deck with the sign-off header and netlist in place of its own copy of the core. The bench's own
+    supply parameter is dropped, because it would override the corner's, which the header sets."""
+    if not re.search(r"^\.param\s+vdd\s*=", Path(header).read_text(), re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"{header} sets no supply parameter vdd")
     title, _, rest = bench.partition("\n")
-    body = [line for line in rest.splitlines() if not re.match(r"\.include\s+\S*ota_core\.spice\s*$", line.strip())]
+    body = [line for line in rest.splitlines()
+            if not re.match(r"\.include\s+\S*ota_core\.spice\s*$", line.strip())
+            and not re.match(r"\.param\s+vdd\s*=", line.strip(), re.IGNORECASE)]
     return f"{title}\n.include {header}\n.include {netlist}\n" + "\n".join(body) + "\n"
 
 

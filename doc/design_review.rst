@@ -204,9 +204,9 @@ row names another run.
    * - The PMOS booster loops, broken at their cascode gates, had 48.6 to 54.6 degrees.
      - serious
      - 390 fF at each PMOS booster output and 200 fF at each NMOS booster output, and a PMOS
-       booster mirror of 4 um by 2 um, whose pole had sat near 10 MHz. The PMOS loops keep 62.5
-       to 67.3 degrees at 4.9 to 7.1 MHz, above the autozero loop's crossover at each corner, and
-       the NMOS loops 75.7 to 78.0 degrees.
+       booster mirror of 4 um by 2 um, whose pole had sat near 10 MHz. The PMOS loops keep 64.2
+       to 68.6 degrees at 4.7 to 6.8 MHz, above the autozero loop's crossover at each corner, and
+       the NMOS loops 75.6 to 78.1 degrees.
      - Row stability_booster (the stability bench breaks each of the four loops at the gate it
        drives on the extracted core, with the charge-transfer loop closed).
    * - A sensor whose rest capacitance is 12% above 2 pF rails the ICMFB: ICM at 0.017 V and a

@@ -74,7 +74,7 @@ Samples can be flagged valid from the lowest supply trip, about 1.54 V, where ea
 Booster loops
 -------------
 
-Each booster loop is broken at the cascode gate that it drives, on the extracted core with the charge-transfer loop closed. benches/stability.py moves the gates of the cascode fingers of the netlist to a net of their own, and the deck injects Middlebrook's series voltage and shunt current between that net and the booster's output, one run each. Each loop's dominant pole is its booster's output, and the loop must cross between the autozero loop's crossover (4.3 to 6.3 MHz) and the main loop's second pole (above 12 MHz). A capacitor at each booster output sets the crossover, 390 fF on the PMOS boosters and 200 fF on the NMOS boosters. The PMOS booster's mirror pole sat near 10 MHz with the first 4 um by 4 um mirror, so the mirror is 4 um by 2 um, which puts it near 30 MHz. The note on the PMOS booster loops gives the attempts.
+Each booster loop is broken at the cascode gate that it drives, on the extracted core with the charge-transfer loop closed. benches/stability.py moves the gates of the cascode fingers of the netlist to a net of their own, and the deck injects Middlebrook's series voltage and shunt current between that net and the booster's output, one run each. Each loop's dominant pole is its booster's output, and the loop must cross between the autozero loop's crossover (4.1 to 6.1 MHz) and the main loop's second pole (above 12 MHz). A capacitor at each booster output sets the crossover, 390 fF on the PMOS boosters and 200 fF on the NMOS boosters. The PMOS booster's mirror pole sat near 10 MHz with the first 4 um by 4 um mirror, so the mirror is 4 um by 2 um, which puts it near 30 MHz. The note on the PMOS booster loops gives the attempts.
 
 A gain-boosted stage can settle with a slow doublet, a pole-zero pair that the booster loop leaves close together inside the main loop's bandwidth. One full-scale run (+250 fF) at ss_hot and one at ss_cold were read over the long last PH2, with the leakage droop fitted over its last 4 us and removed as the settling figure does. At ss_cold the residual falls from 92 ppm at 1 us to 0.6 ppm at 1.5 us and is below 0.05 ppm from 1.75 us to the sampling edge at 2.58 us. At ss_hot it is 0.03 ppm at 1 us, and then a slow tail of -1.8 to -2.3 ppm from 1.25 to 2 us that has decayed to -1.6 ppm at the sampling edge and -0.15 ppm at 6 us. That tail is 600 times below the 0.1% settling limit (``signoff sim signoff/stelric.toml fullscale_pos --samples 0``, extracted core).
 
@@ -156,18 +156,18 @@ The figures below come from ``signoff sim signoff/stelric.toml stability --sampl
 ==================  ============================================  =========  ====  =======  ======  ===========  ======
 Figure              Loop                                          Crossover  tt    ss_cold  ss_hot  ss_hot_high  ff_hot
 ==================  ============================================  =========  ====  =======  ======  ===========  ======
-pm_deg              differential, PH2                             1.69 MHz   84.8  83.4     85.2    84.9         85.0
-pm_az_deg           differential, PH1 autozero through S1         6.34 MHz   69.5  64.1     68.9    71.7         70.1
-pm_cm_deg           output common mode with the CMFB, PH2         4.33 MHz   85.5  84.7     85.7    85.0         85.9
-pm_icm_deg          summing-node common mode with the ICMFB, PH2  2.42 MHz   75.3  74.8     74.0    74.4         74.9
-pm_icm_az_deg       ICMFB amplifier in autozero, PH1              2.34 MHz   66.3  62.5     72.1    71.4         65.5
-pm_pgaten_deg       PMOS booster, OUTN side                       7.14 MHz   64.5  62.6     65.1    67.6         67.4
-pm_pgatep_deg       PMOS booster, OUTP side                       7.15 MHz   64.2  62.5     64.7    67.3         66.9
-pm_ngaten_deg       NMOS booster, OUTN side                       7.56 MHz   77.0  77.8     76.3    78.0         76.2
-pm_ngatep_deg       NMOS booster, OUTP side                       7.64 MHz   76.5  77.3     75.8    77.5         75.7
+pm_deg              differential, PH2                             1.63 MHz   84.8  83.5     85.0    84.8         85.1
+pm_az_deg           differential, PH1 autozero through S1         6.05 MHz   69.5  62.1     68.1    71.3         70.4
+pm_cm_deg           output common mode with the CMFB, PH2         4.16 MHz   85.5  83.9     85.4    84.9         86.0
+pm_icm_deg          summing-node common mode with the ICMFB, PH2  2.37 MHz   75.3  75.0     74.2    74.6         74.8
+pm_icm_az_deg       ICMFB amplifier in autozero, PH1              2.42 MHz   66.3  63.5     76.5    75.9         63.7
+pm_pgaten_deg       PMOS booster, OUTN side                       6.82 MHz   64.5  64.3     66.1    68.6         66.4
+pm_pgatep_deg       PMOS booster, OUTP side                       6.82 MHz   64.2  64.2     65.7    68.2         66.0
+pm_ngaten_deg       NMOS booster, OUTN side                       7.31 MHz   77.0  78.1     76.7    78.1         76.1
+pm_ngatep_deg       NMOS booster, OUTP side                       7.38 MHz   76.5  77.6     76.1    77.7         75.6
 ==================  ============================================  =========  ====  =======  ======  ===========  ======
 
-pm_booster_deg is the lowest of the four booster margins. The ICMFB loop has AC runs of its own, because on the extracted core a differential injection leaks into the tail, which that loop senses.
+pm_booster_deg is the lowest of the four booster margins. benches/stability.py drops the deck's own supply parameter, so each corner runs at its own supply; before that fix every corner ran at 1.8 V. The ICMFB loop has AC runs of its own, because on the extracted core a differential injection leaks into the tail, which that loop senses.
 
 With the first switches, a 1 um NMOS and a 2 um PMOS, the same deck run outside sign-off with the kit's corner model files gave an autozero margin of 49.9 degrees at ss_hot and 21.6 degrees at ss_cold, and 51.3 degrees for the PH2 loop at ss_cold. Their resistance at VDD / 2 was 15 kOhm at ss_hot and 313 kOhm at ss_cold, and with the 6.2 pF of the summing node it put a pole inside the loop. The PH1 crossover cannot be lowered below 2.9 times the 0.81 MHz that PH2 settling needs, so the switches were widened rather than the OTA changed.
 
@@ -176,7 +176,7 @@ The CMC and ICMFB input nets are labelled in the top cell of the drawn core. On 
 Layout
 ------
 
-layout/ota_core.tcl draws the core in Magic from the kit's own device generators (magic::gencell). It reads the devices, their sizes and their nets from the three block descriptions and netlist/ota_core.spice, and holds the placement plan itself: the rows, the pairs that are interleaved, and the fingers of each placed unit. It stops with an error when a device is left unplaced or a finger count does not divide into its units. The OTA's rows run from the input pair up. The pair M1 and M2 is a common-centroid ABBA of 4-finger units (six a device) with a dummy finger at each end, shorted to VSS. The sources, the cascodes and the boosters are interdigitated or mirrored pair by pair about the pair's axis, and each PMOS cascode unit has its own n-well tied to its source. The CMFB devices sit in mirrored pairs with the ICMFB's between them, and the capacitors lie in three rows, each symmetric about the axis. Every device has the kit's guard ring, and the whole core sits inside a substrate ring.
+layout/ota_core.tcl draws the core in Magic from the kit's own device generators (magic::gencell). It reads the devices, their sizes and their nets from the three block descriptions and netlist/ota_core.spice, and holds the placement plan itself: the rows, the pairs that are interleaved, and the fingers of each placed unit. It stops with an error when a device is left unplaced or a finger count does not divide into its units. The OTA's rows run from the input pair up. The pair M1 and M2 is a common-centroid ABBA of 4-finger units (six a device) with a dummy finger at each end, shorted to VSS. The sources, the cascodes and the boosters are interdigitated or mirrored pair by pair about the pair's axis, and each PMOS cascode unit has its own n-well tied to its source. The four booster capacitors lie in a row of their own above the OTA's rows, mirrored about the axis, and the four booster outputs are labelled in the top cell, so the stability bench finds them by name on the extracted netlist. The CMFB devices sit in mirrored pairs with the ICMFB's between them, and the capacitors lie in three rows, each symmetric about the axis. Every device has the kit's guard ring, and the whole core sits inside a substrate ring.
 
 Each terminal rises on metal3 to a metal2 track in the channel above its row, and the tracks join through side columns. The summing nodes, the outputs, CMC, the ICMFB input and the middle of its autozero T run between VSS tracks and columns, because each femtofarad from a summing node to an output adds to Cf, and each from ICM or a clock into the floating ICMFB input moves the summing-node common mode (see the ICMFB). The first routing coupled CMC 8.4 fF to OUTN and 5.7 fF to OUTP, and that imbalance made the ICMFB's PH2 loop fail the stability bench's check of negative feedback at 1 kHz. The escapes right of the axis are therefore mirrored, and each net's column lies on the side of its tracks.
 
@@ -187,11 +187,11 @@ Figure (``signoff run signoff/ota_core.toml``)     Value
 ================================================  ===========================
 DRC, the kit's KLayout deck and Magic's rules      no violation
 LVS                                                match
-Area                                               45,722 um\ :sup:`2` (174.7 um by 261.7 um)
-Extracted wiring capacitance                       2,205 fF
+Area                                               79,321 um\ :sup:`2` (271.4 um by 292.2 um)
+Extracted wiring capacitance                       3,327 fF
 INP or INN to OUTP or OUTN                         0 fF
 CMC to OUTP, to OUTN                               6.26 fF, 6.48 fF
-stability_core (pm_deg, four corners)              86.7 to 87.0 deg
+stability_core (pm_deg, five corners)              83.5 to 85.1 deg
 ================================================  ===========================
 
 Magic also extracts the metal4 over metal3 of each MIM as wiring capacitance, about 10% of the capacitor (132 fF on CA, 46 fF on CS). The core's own stability bench, benches/core_stability.sp, holds the extracted core in the charge-transfer configuration with its feedback network and loads, and includes the bias block's schematic for the bias lines, because the bias block is not drawn. tests/faults/layout_pair_pins.patch is a deliberate slip of the layout script, in which the drain of one unit of every interleaved pair is wired to its partner's drain, and LVS fails on it.

@@ -48,10 +48,19 @@ def test_a_missing_gate_net_or_finger_fails():
         stability.split_gates(core().replace(".subckt ota_core", ".subckt ota_top"))
 
 
-def test_deck_takes_the_signoff_netlist_in_place_of_the_core():
+def test_deck_takes_the_signoff_netlist_in_place_of_the_core(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_hot\n.temp 125\n.param vdd=1.62\n")
     bench = "title line\n.include ../netlist/ota_core.spice\n.param vdd=1.8\nxa vdd 0 ota_core\n.end\n"
-    deck = stability.deck(bench, "/run/header.spice", "cells_split.spice")
+    deck = stability.deck(bench, str(header), "cells_split.spice")
     lines = deck.splitlines()
-    assert lines[:3] == ["title line", ".include /run/header.spice", ".include cells_split.spice"]
+    assert lines[:3] == ["title line", f".include {header}", ".include cells_split.spice"]
     assert "ota_core.spice" not in deck
-    assert lines[3:] == [".param vdd=1.8", "xa vdd 0 ota_core", ".end"]
+    assert lines[3:] == ["xa vdd 0 ota_core", ".end"]
+
+
+def test_deck_refuses_a_header_without_the_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_hot\n.temp 125\n")
+    with pytest.raises(stability.BenchError):
+        stability.deck("title line\n.param vdd=1.8\n.end\n", str(header), "cells_split.spice")

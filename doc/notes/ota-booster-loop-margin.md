@@ -6,7 +6,7 @@ Broken at the cascode gate that it drives, with the charge-transfer loop closed,
 
 ## Fix
 
-The PMOS booster mirror is 4 um by 2 um, which moves its pole to about 30 MHz, and each PMOS booster output has 390 fF (14 um by 14 um MIM to VDD). Each loop was run on a copy of the extracted netlist with the mirror length and the capacitor changed alone and together (tt and ss_cold):
+The PMOS booster mirror is 4 um by 2 um, which moves its pole to about 30 MHz, and each PMOS booster output has 390 fF (14 um by 14 um MIM to VDD). Each loop was run on a copy of the extracted netlist with the mirror length and the capacitor changed alone and together, at the process and temperature of tt and ss_cold. These copies ran at 1.8 V at both, because the bench then overrode the corner's supply (see the note on the stability bench's supply):
 
 | Change | tt | ss_cold |
 |---|---|---|
@@ -15,4 +15,4 @@ The PMOS booster mirror is 4 um by 2 um, which moves its pole to about 30 MHz, a
 | 240 fF, mirror L 2 | 57.0 deg at 8.4 MHz | 55.4 deg at 8.1 MHz |
 | 390 fF, mirror L 2 | 63.9 deg at 6.5 MHz | 62.2 deg at 6.3 MHz |
 
-The capacitor alone would have crossed at 5.5 MHz, under the autozero loop's crossover at ss_cold (5.8 MHz). With the drawn change the PMOS loops keep 62.5 to 67.3 degrees at 4.9 to 7.1 MHz, above the autozero loop's 4.3 to 6.3 MHz at each corner, and the NMOS loops 75.7 to 78.0 degrees (`signoff sim signoff/stelric.toml stability`, extracted core, five corners).
+The capacitor alone would have crossed at 5.5 MHz, under the autozero loop's crossover in that run (5.8 MHz). With the drawn change, and each corner at its own supply, the PMOS loops keep 64.2 to 68.6 degrees at 4.7 to 6.8 MHz, above the autozero loop's 4.1 to 6.1 MHz at each corner, and the NMOS loops 75.6 to 78.1 degrees (`signoff sim signoff/stelric.toml stability`, extracted core, five corners).

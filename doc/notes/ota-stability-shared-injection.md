@@ -6,4 +6,4 @@ The stability bench injected the differential breaks at the OTA inputs and the I
 
 ## Fix
 
-The ICMFB break has an AC run of its own for the series voltage and one for the shunt current, so no other source is active while it is measured. The ICMFB loop then reads 74 to 75 degrees (`signoff sim signoff/stelric.toml stability`, extracted core, five corners). The booster loops, broken at the cascode gates, also have a run each, for the same reason.
+The ICMFB break has an AC run of its own for the series voltage and one for the shunt current, so no other source is active while it is measured. The ICMFB loop then reads 74.2 to 75.3 degrees (`signoff sim signoff/stelric.toml stability`, extracted core, five corners). The booster loops, broken at the cascode gates, also have a run each, for the same reason.
