@@ -173,6 +173,30 @@ With the first switches, a 1 um NMOS and a 2 um PMOS, the same deck run outside 
 
 The CMC and ICMFB input nets are labelled in the top cell of the drawn core. On its extracted netlist, which is flat, the bench reaches them as xa.cmc, xa.xicmfb_inv and xb.xicmfb_inv, and the noise bench as xdut.xcore.cmc and xdut.xcore.xicmfb_inv.
 
+Crossings
+---------
+
+``make crossings`` runs the conversion, full-scale, stability and start-up benches once, outside sign-off, at three crossings that no corner holds: ss, -40 C, 1.62 V with the resistors and capacitors low (ss_cold_low); ff, 125 C, 1.62 V, low (ff_hot_low); and ff, -40 C, 1.98 V, high (ff_cold_high). Each runs with the sensor's rest capacitance at 1.8, 2 and 2.2 pF, on the extracted core. The figures below are from that run of this revision, with the stability bench run again after its supply fix.
+
+============================================  ===========  ==========  ============
+Figure                                        ss_cold_low  ff_hot_low  ff_cold_high
+============================================  ===========  ==========  ============
+Conversion error, +200 fF                     -0.74%       -0.74%      -0.43%
+Conversion error, +250 fF                     -0.74%       -1.50%      -0.43%
+Conversion error, -250 fF                     -0.71%       -1.13%      -0.41%
+Settling error, +250 fF                       0.0000%      0.155%      0.0000%
+Droop over the long PH2, +250 fF              -0.002%      2.26%       0.001%
+Summing-node shift, worst of the C0 runs      1.07 mV      0.28 mV     -0.30 mV
+Lowest ICM, worst of the C0 runs              0.233 V      0.609 V     1.022 V
+VDD less the highest ICM, worst               0.970 V      0.533 V     0.541 V
+Phase margin, autozero                        59.1 deg     69.7 deg    69.3 deg
+Phase margin, ICMFB amplifier in autozero     64.5 deg     67.6 deg    57.7 deg
+Lowest booster loop margin                    62.1 deg     67.9 deg    62.8 deg
+Reference start-up to 1%                      1.00 us      0.87 us     1.10 us
+============================================  ===========  ==========  ============
+
+Four figures miss their limits at the crossings, and they stand in the pending list: the autozero loop at ss_cold_low (59.1 degrees), the ICMFB amplifier in autozero at ff_cold_high (57.7 degrees), the summing-node shift at ss_cold_low with 2.2 pF (1.07 mV), and the full-scale settling at ff_hot_low (0.155%). At ff_hot_low the OTA's inner nodes (fold nodes, sinks, booster outputs, TAIL and ICM) hold still to 1 mV through the long PH2 while the output falls 22 mV, so charge leaves the feedback capacitors. The off switches at the summing nodes are the likely path, because at 1.62 V their gates are 0.2 V less far past their sources than at 1.98 V, where the droop is 45 times smaller. That path has not yet been isolated by a run. The settling figure there reads the curvature of that droop, which the straight-line fit does not remove.
+
 Layout
 ------
 
