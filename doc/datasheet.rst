@@ -69,40 +69,42 @@ Phase edges                        2 ns
 Electrical characteristics
 --------------------------
 
-The figures come from one whole ``signoff run signoff/stelric.toml`` of this revision at the four corners of the sign-off: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ss_hot (ss, 1.62 V, 125 C, low) and ff_hot (ff, 1.98 V, 125 C, low). Typical is tt, and minimum and maximum are taken over the four corners. In that run the OTA core is its extracted layout (Magic, capacitance only), and the bias block and the switch bank are schematics with junction areas and wire-load estimates. The source column says where a figure comes from. The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis.
+The figures come from one whole ``signoff run signoff/stelric.toml`` of this revision at the five corners of the sign-off: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ss_hot (ss, 1.62 V, 125 C, low), ss_hot_high (ss, 1.62 V, 125 C, high) and ff_hot (ff, 1.98 V, 125 C, low). Typical is tt, and minimum and maximum are taken over the five corners. In that run the OTA core is its extracted layout (Magic, capacitance only), and the bias block and the switch bank are schematics with junction areas and wire-load estimates. The source column says where a figure comes from. The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis.
 
-===============================================  =========  =========  =========  ========  ====================
-Parameter                                        Min        Typ        Max        Unit      Source
-===============================================  =========  =========  =========  ========  ====================
-Conversion error at ΔC = +200 fF                 -0.73      -0.53      -0.53      %         extracted core
-Conversion error at ΔC = +250 fF                 -0.76      -0.53      -0.53      %         extracted core
-Conversion error at ΔC = -250 fF                 -0.73      -0.51      -0.51      %         extracted core
-Conversion error, 10 mismatch samples at tt      -0.84                 -0.29      %         extracted core
-Conversion error, 10 mismatch samples, ss_hot    -1.01                 -0.49      %         extracted core
-Settling error at the sampling edge                         0.00001    0.0017     %         extracted core
-Summing-node common-mode shift                   -0.49      -0.22      0.49       mV        extracted core
-Input-referred noise per sample                  0.40       0.41       0.46       fF rms    extracted core
-Offset after CDS, 3σ of 20 samples at tt         -0.99                 0.86       fF        extracted core
-Integral nonlinearity over ±250 fF                          0.0003     0.013      % FS      model
-Model gain against transistors                   -0.03      -0.02      0.08       %         model
-OTA DC gain at zero output                       74.2       88.4       88.6       dB        block run
-OTA DC gain at full scale                        73.9       88.1       88.1       dB        block run
-Phase margin, charge transfer                    86.7       87.0                  deg       extracted core
-Phase margin, autozero                           74.6       78.6                  deg       extracted core
-Phase margin, output common-mode loop            84.2       85.4                  deg       extracted core
-Phase margin, input common-mode loop             84.6       85.3                  deg       extracted core
-Phase margin, ICMFB amplifier in autozero        65.4       70.6                  deg       extracted core
-Active power at 200 kS/s                                    0.17                  mW        extracted core
-Power-down current (VDD, VCM and VEX)                       0.0005     0.45       uA        extracted core
-===============================================  =========  =========  =========  ========  ====================
+===============================================  =========  ==========  =========  ========  ====================
+Parameter                                        Min        Typ         Max        Unit      Source
+===============================================  =========  ==========  =========  ========  ====================
+Conversion error at ΔC = +200 fF                 -0.67      -0.53       -0.46      %         extracted core
+Conversion error at ΔC = +250 fF                 -0.68      -0.53       -0.47      %         extracted core
+Conversion error at ΔC = -250 fF                 -0.64      -0.50       -0.45      %         extracted core
+Same, rest capacitance 1.8 or 2.2 pF             -0.68                  -0.43      %         extracted core
+Conversion error, 10 mismatch samples at tt      -0.67                  -0.26      %         extracted core
+Conversion error, 10 mismatch samples, ss_hot    -0.80                  -0.41      %         extracted core
+Settling error at the sampling edge                         0.00000004  0.00002    %         extracted core
+Summing-node common-mode shift                   -0.28      0.01        0.45       mV        extracted core
+Input-referred noise per sample                  0.25       0.29        0.36       fF rms    extracted core
+Offset after CDS, 3σ of 20 samples at tt         -0.82                  0.77       fF        extracted core
+Integral nonlinearity over ±250 fF                          0.0001      0.0027     % FS      model
+Model gain against transistors                   -0.005     0.011       0.066      %         model
+OTA DC gain at zero output                       92.4       99.3        99.3       dB        block run
+OTA DC gain at full scale                        92.0       99.1        99.1       dB        block run
+Phase margin, charge transfer                    83.5       84.8                   deg       extracted core
+Phase margin, autozero                           62.1       69.5                   deg       extracted core
+Phase margin, output common-mode loop            83.9       85.5                   deg       extracted core
+Phase margin, input common-mode loop             74.2       75.3                   deg       extracted core
+Phase margin, ICMFB amplifier in autozero        63.5       66.3                   deg       extracted core
+Phase margin, cascode booster loops              64.2       64.2                   deg       extracted core
+Active power at 200 kS/s                                    0.19                   mW        extracted core
+Power-down current (VDD, VCM and VEX)                       0.0006      0.90       uA        extracted core
+===============================================  =========  ==========  =========  ========  ====================
 
-The minimum of the full-scale gain (73.9 dB) is at ss_cold, where the gain at zero output is lowest too, and the maximum at tt. Full scale is VCM ± 0.46 V a side at ss_hot and ff_hot, where Cf is lowest (0.433 pF), and VCM ± 0.35 V at ss_cold (0.572 pF). The conversion error is mostly the 2.5 fF of wiring that lies across each feedback capacitor (0.44 to 0.58% over the corners), and the finite gain adds 0.05 to 0.25%, most at ss_cold, where the gain is lowest.
+The minimum of the full-scale gain (92.0 dB) is at ff_hot, and the maximum at tt. Full scale is VCM ± 0.46 V a side at ss_hot and ff_hot, where Cf is lowest (0.433 pF), and VCM ± 0.35 V at ss_cold and ss_hot_high (0.572 pF). The conversion error is mostly the 2.5 fF of wiring that lies across each feedback capacitor (0.44 to 0.58% over the corners), and the finite gain adds under 0.05%. The rest capacitance of the sensor was run at 2.2 pF at ss_hot and at 1.8 pF at ss_hot_high and ss_cold, where each is worst for the input common-mode loop.
 
-The power-down current is taken at each corner with the sequencer as kit cells on transistors. It is highest at ff_hot, 0.45 uA against the 2 uA of the specification. The OTA DC gain comes from the model bench's block run of the extracted core.
+The power-down current is taken at each corner with the sequencer as kit cells on transistors. It is highest at ff_hot, 0.90 uA against the 2 uA of the specification. The OTA DC gain comes from the model bench's block run of the extracted core.
 
 .. image:: datasheet_transfer.png
 
-The transfer of the model over ±250 fF at each corner, and its error against 2 ΔC VEX / Cf with Cf from the replica at that corner, from the model bench of the same run. The bow at ss_hot is the OTA's gain falling at full scale.
+The transfer of the model over ±250 fF at each corner, and its error against 2 ΔC VEX / Cf with Cf from the replica at that corner, from the model bench of the same run.
 
 .. image:: datasheet_noise.png
 
@@ -121,23 +123,23 @@ PH1E     0.00       2.15
 PH2      2.30       4.90
 =======  =========  =========
 
-PH2 is the charge-transfer window of 2.6 us, about 19 time constants of the PH2 loop at ss_cold, the slowest corner, and more at the others. The output is sampled at the falling edge of PH2.
+PH2 is the charge-transfer window of 2.6 us, about 22 time constants of the PH2 loop at ss_hot_high, the slowest corner (1.36 MHz in the model bench), and more at the others. The output is sampled at the falling edge of PH2.
 
 Wake-up
 -------
 
-While PD is high the sequencer is in reset, HOLD is high and VALID is low. When PD falls the reference starts from zero bias and reaches 1% of its final current within 0.46 to 0.84 us, and every bias line is within 0.1% of its final value 0.66 to 1.10 us after PD falls. BRDY rises 1.74 to 3.25 us after PD falls, once a copy of the reference current and the supply detector both agree. The sequencer counts two PH1 rising edges after BRDY. At the second, HOLD falls and VALID rises, so the period that starts there gives the first valid sample.
+While PD is high the sequencer is in reset, HOLD is high and VALID is low. When PD falls the reference starts from zero bias and reaches 1% of its final current within 0.95 to 1.40 us, and every bias line is within 0.1% of its final value 1.36 to 1.93 us after PD falls. BRDY rises 1.48 to 2.33 us after PD falls, once a copy of the reference current and the supply detector both agree. The sequencer counts two PH1 rising edges after BRDY. At the second, HOLD falls and VALID rises, so the period that starts there gives the first valid sample.
 
 =====================================================  =========  =========  =========  ======  ==============
 Parameter                                              Min        Typ        Max        Unit    Source
 =====================================================  =========  =========  =========  ======  ==============
-Reference start-up to 1%                               0.46       0.64       0.84       us      schematic
-BRDY after PD falls                                    1.74       2.26       3.25       us      schematic
-Bias lines within 0.1% after PD falls                  0.66       0.86       1.10       us      schematic
-PD falling to the first valid sample, worst phase      16.7       17.2       18.2       us      extracted core
-Error of the first valid sample                                   0.0007     0.0034     %       extracted core
-Supply at which BRDY rises on a 1 ms ramp              1.547      1.561      1.565      V       schematic
-Same, 10 mismatch samples at ff_hot and ss_cold        1.539                 1.582      V       schematic
+Reference start-up to 1%                               0.95       1.14       1.40       us      schematic
+BRDY after PD falls                                    1.48       1.55       2.33       us      schematic
+Bias lines within 0.1% after PD falls                  1.36       1.55       1.93       us      schematic
+PD falling to the first valid sample, worst phase      16.5       16.7       17.9       us      extracted core
+Error of the first valid sample                                   0.0001     0.0021     %       extracted core
+Supply at which BRDY rises on a 1 ms ramp              1.548      1.565      1.571      V       schematic
+Same, 10 mismatch samples at ff_hot and ss_cold        1.540                 1.587      V       schematic
 =====================================================  =========  =========  =========  ======  ==============
 
 The wake-up limit is 20 us. The worst phase puts BRDY just after a PH1 edge, so that edge is not counted. A third count would pass 20 us, so the count stays at two.
@@ -146,7 +148,7 @@ The wake-up limit is 20 us. The worst phase puts BRDY just after a PH1 edge, so 
 
 The first wake of the wake-up bench at tt in the same run: PD, BRDY, VALID, PH1 and the differential output at ΔC = +200 fF. The output stays at zero while HOLD is high, and the first transfer after VALID rises is already settled.
 
-With PD held low while the supply ramps, BRDY stays low until the supply detector trips, so no sample is flagged valid while the reference is still starting. On the 1 ms ramp VALID first rises at 1.553 to 1.594 V (ten mismatch samples each at ff_hot and ss_cold). At ff_hot full scale converts 0.1 to 0.2% lower there than at 1.62 V, and the whole-front-end ramp from 1.35 to 1.62 V flags 0 to 2 samples valid with an error over 0.1% in each of its 20 runs, so that row of the sign-off is not met.
+With PD held low while the supply ramps, BRDY stays low until the supply detector trips, so no sample is flagged valid while the reference is still starting. On the 1 ms ramp VALID first rises at 1.553 to 1.594 V (ten mismatch samples each at ff_hot and ss_cold). Below 1.62 V the conversion is lower than at 1.62 V, by up to 1.07% at ff_hot in the whole-front-end ramp from 1.35 to 1.62 V, and within -2.88% of 2 ΔC VEX / Cf. In each of that ramp's 20 runs at ff_hot, 1 to 6 samples flagged valid are more than 0.1% off the settled conversion at their own supply: those taken in the period of a supply step, and at -250 fF the first valid sample. That row of the sign-off is not met (``signoff sim signoff/stelric.toml frontramp --corner ff_hot --samples 10``, extracted core).
 
 Power-down
 ----------
@@ -156,8 +158,8 @@ When PD rises, VALID falls within one gate, and the switch bank passes PD on to 
 Layout
 ------
 
-The OTA core (the OTA with both common-mode loops) is drawn in Magic from the kit's own device generators. Its input pair is a common-centroid quad with dummies, its sources, sinks and cascodes are interleaved, and its CMFB and ICMFB capacitors lie symmetrically about the pair's axis, inside guard rings. VSS shields separate each summing node from its own output and feedback plate, and no capacitance between INP or INN and an output was extracted. The drawn core measures 45,722 um² and passes DRC and LVS in ``signoff run signoff/ota_core.toml``. Only the OTA core is drawn. The bias block, the switch bank and the capacitor arrays of the top level are simulated as schematics with wire-load estimates.
+The OTA core (the OTA with both common-mode loops) is drawn in Magic from the kit's own device generators. Its input pair is a common-centroid quad with dummies, its sources, sinks and cascodes are interleaved, and its CMFB and ICMFB capacitors lie symmetrically about the pair's axis, inside guard rings. VSS shields separate each summing node from its own output and feedback plate, and no capacitance between INP or INN and an output was extracted. The drawn core measures 79,321 um² and passes DRC and LVS in ``signoff run signoff/ota_core.toml``. Only the OTA core is drawn. The bias block, the switch bank and the capacitor arrays of the top level are simulated as schematics with wire-load estimates.
 
 .. image:: ota_core_layout.png
 
-In the flow bench of the same run, the sequencer alone goes through the kit's stock OpenROAD flow in a 50 by 50 um die, with no routing or antenna violation and a worst slack of 4.26 ns (setup) and 0.155 ns (hold) at the slow and fast corners with a 5% derate.
+In the flow bench of the same run, the sequencer alone goes through the kit's stock OpenROAD flow in a 50 by 50 um die, with no routing or antenna violation and a worst slack of 0.258 ns (setup) and 0.155 ns (hold) at the slow and fast corners with a 5% derate.

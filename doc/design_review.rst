@@ -228,7 +228,13 @@ row names another run.
    * - The whole-front-end ramp judged each sample flagged valid against the settled output at
        1.62 V, so a correct conversion 0.18% lower at 1.58 V was counted as wrong.
      - moderate
-     - RAMP_FIX
+     - Each flagged sample is judged against the settled conversion at the supply where it was
+       taken: after its 1.62 V hold the ramp bench comes back down its top five steps and holds
+       each, and a sample is wrong when it is over 0.1% off that reference or outside ±3% of
+       2 ΔC Vex / Cf. Its difference from the conversion at 1.62 V is printed beside it (up to
+       -1.07%). The row is still missed under the repaired measurement: samples taken in the
+       period of a supply step, and the first valid sample at -250 fF, are 0.11 to 0.47% off the
+       conversion at their own supply, so it stands in the pending list with its attempts.
      - Project row ramp_cases.
    * - The model's agreement could not see its OTA: the OTA gain scaled by 0.1, the sign of β
        flipped, the finite-gain term deleted and the gain table mirrored each moved
@@ -263,5 +269,10 @@ row names another run.
    * - The headroom budget holds only at 1.62 V, while samples are flagged valid from about
        1.54 V.
      - medium
-     - LOWSUPPLY_FIX
+     - The margins are set at ss_hot and 1.62 V, and the low supply was run. At ff_hot and
+       1.54 V the stacked devices keep 13.2 to 53.8 mV and full scale converts 2.3 to 2.8% low in
+       the first valid samples, while at ss_hot the supply detector holds the front end in
+       power-down at 1.54 V. In the ramp runs at ff_hot the samples flagged valid below 1.62 V
+       lie within -2.88% of 2 ΔC Vex / Cf, inside ±3%, but they fail ramp_cases on settling
+       (finding above).
      - Project row ramp_cases.

@@ -85,7 +85,7 @@ The conversion error is the deviation of the output from 2 ΔC Vex / Cf in perce
 What is not modelled
 --------------------
 
-Noise, the charge injection of the switches, slewing, mismatch other than the OTA's offset, the hysteresis of the supply detector and the restart of the bias after a supply dip are not in the model. Linear settling alone is taken, because PH2 lasts about 19 time constants of the loop at ss_cold, the slowest corner, and more at the others. The benches on transistors judge all of these.
+Noise, the charge injection of the switches, slewing, mismatch other than the OTA's offset, the hysteresis of the supply detector and the restart of the bias after a supply dip are not in the model. Linear settling alone is taken, because PH2 lasts about 22 time constants of the loop at ss_hot_high, the slowest corner, and more at the others. The benches on transistors judge all of these.
 
 Results
 -------

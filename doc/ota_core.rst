@@ -1,7 +1,7 @@
 OTA core
 ========
 
-ota_core is the amplifier of the charge amplifier. It contains a fully differential folded-cascode OTA (ota), a switched-capacitor common-mode feedback (cmfb) that sets the output common mode, and an input common-mode feedback (icmfb) that holds the summing-node common mode through the Cicm pair of the top level. The three blocks are xschem leaves typed out from analog/ota.tcl, analog/cmfb.tcl and analog/icmfb.tcl. netlist/ota_core.spice joins them by hand. The core is drawn (see Layout), so its schematic carries no wire-load estimates, and every bench that holds ota_core simulates its extracted netlist. Every device is a kit device of at most 100 um total width, because the kit's models have no bin above that.
+ota_core is the amplifier of the charge amplifier. It contains a fully differential folded-cascode OTA (ota), a switched-capacitor common-mode feedback (cmfb) that sets the output common mode, and an input common-mode feedback (icmfb) that holds the summing-node common mode through the Cicm pair of the top level. The three blocks are xschem leaves typed out from analog/ota.tcl, analog/cmfb.tcl and analog/icmfb.tcl. netlist/ota_core.spice joins them by hand. The core is drawn (see Layout), so its schematic carries no wire-load estimates, and every bench that holds ota_core simulates its extracted netlist. Every device is a kit device. The sign-off reads the kit's continuous models, which take the 144 um sources (MP1, MP2 and the ICMFB's M6) as single instances.
 
 Ports
 -----
@@ -223,4 +223,4 @@ Magic also extracts the metal4 over metal3 of each MIM as wiring capacitance, ab
 Figures at tt
 -------------
 
-The whole ``signoff run signoff/stelric.toml`` gives, with the extracted core at tt, a conversion error of -0.53% at dC = +200 fF and at +250 fF, a settling error of 0.00001%, a summing-node common-mode shift of -0.22 mV at the sampling edge, an input-referred noise of 0.41 fF and an active power of 0.167 mW for the whole front end. Under its ten mismatch samples at tt the conversion error lies between -0.84% and -0.29%, and under ten samples at ss_hot between -1.01% and -0.49%.
+The whole ``signoff run signoff/stelric.toml`` gives, with the extracted core at tt, a conversion error of -0.53% at dC = +200 fF and at +250 fF, a settling error of 0.00000004%, a summing-node common-mode shift of 0.01 mV at the sampling edge, an input-referred noise of 0.29 fF and an active power of 0.19 mW for the whole front end. Under its ten mismatch samples at tt the conversion error lies between -0.67% and -0.26%, and under ten samples at ss_hot between -0.80% and -0.41%.

@@ -32,54 +32,60 @@ own design note under doc/.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/stelric.toml` of this revision at the four
-corners of the locked limits (tt; ss_cold; ss_hot; ff_hot). In that run every bench that holds the OTA core
-simulates its extracted netlist (Magic, capacitance only), and the bias block and the switch bank are
-schematics (xschem leaves netlisted with junction areas and wire-load estimates). The column "schematic"
-gives the same figure with the OTA core as a schematic too, from `signoff sim signoff/stelric.toml BENCH
---schematic --samples 0` at each corner. The benches that hold an inner net of the core (stability and
-noise) are written for the extracted core's flat names and were not run on its schematic. The rows on
-the model come from the model bench of the same run, whose parameters are block runs of the extracted
+The figures below come from one whole `signoff run signoff/stelric.toml` of this revision at the five
+corners of the locked limits (tt; ss_cold; ss_hot; ss_hot_high; ff_hot), except the whole-front-end ramp,
+whose row is given from the runs of its repaired measurement (see below). In that run every bench that
+holds the OTA core simulates its extracted netlist (Magic, capacitance only), and the bias block and the
+switch bank are schematics (xschem leaves netlisted with junction areas and wire-load estimates). The rows
+on the model come from the model bench of the same run, whose parameters are block runs of the extracted
 core and the bias block at each corner. The worst corner is the one nearest its limit. The datasheet,
 doc/datasheet.rst, gives the full table with minimum, typical and maximum, the timing and the curves.
 
-| Figure | Limit | tt, extracted | Worst, extracted, corner | Worst, schematic, corner |
-|---|---|---|---|---|
-| Conversion error at dC = +200 fF | within ±3% | -0.53% | -0.73%, ss_hot | -0.70%, ss_cold |
-| Conversion error at dC = +250 fF (full scale) | within ±3% | -0.53% | -0.76%, ss_hot | -0.71%, ss_hot |
-| Conversion error at dC = -250 fF (full scale) | within ±3% | -0.51% | -0.73%, ss_hot | -0.71%, ss_hot |
-| Conversion error under mismatch, 10 samples at tt | within ±3% | -0.29 to -0.84% | | |
-| Conversion error under mismatch, 10 samples at ss_hot, +200 and +250 fF | within ±3% | | -0.49 to -1.01% | |
-| Settling error at the sampling edge | at most 0.1% | 0.00001% | 0.0017%, ss_cold | |
-| Summing-node common-mode shift at the sampling edge | within ±1 mV | -0.22 mV | -0.49 mV, ss_cold | |
-| Input-referred noise per sample (estimate from .noise plus kT/C) | at most 0.5 fF | 0.41 fF | 0.46 fF, ss_hot | |
-| Phase margin, charge transfer | at least 60° | 87.0° | 86.7°, ss_hot | |
-| Phase margin, autozero | at least 60° | 78.6° | 74.6°, ss_hot | |
-| Phase margin, common-mode loop | at least 60° | 85.4° | 84.2°, ss_cold | |
-| Phase margin, input common-mode loop | at least 60° | 85.3° | 84.6°, ff_hot | |
-| Phase margin, ICMFB amplifier in autozero | at least 60° | 70.6° | 65.4°, ff_hot | |
-| Reference start-up to 1% | at most 5 us | 0.64 us | 0.84 us, ss_cold | |
-| Wake-up, PD falling to the first valid sample, worst phase | at most 20 us | 17.2 us | 18.2 us, ss_cold | |
-| Error of the first valid sample | at most 0.1% | 0.0006% | 0.0034%, ss_hot | |
-| Samples flagged valid that are wrong (supply ramp of the bias block, PD entry at a sampling edge, wakes at the worst phases) | 0 | 0 | 0, every corner | |
-| Samples flagged valid that are wrong, whole front end, supply ramp 1.35 to 1.62 V, ±250 fF, 10 samples at ff_hot | 0 | | 0 to 2 in each run, **missed** | |
-| Supply at which BRDY rises on a 1 ms ramp, 10 samples at ff_hot and ss_cold | 1.5 to 1.6 V | 1.56 V | 1.539 to 1.582 V | |
-| Supply at which VALID first rises on the same ramp | 1.5 to 1.62 V | 1.57 V | 1.553 to 1.594 V | |
-| Power-down current (VDD, VCM and VEX) | at most 2 uA | 0.0005 uA | 0.45 uA, ff_hot | |
-| Active power at 200 kS/s | at most 1 mW | 0.17 mW | | |
-| Offset after CDS, 3σ of 20 samples (stretch) | within ±2 fF | -0.99 to 0.86 fF | -0.91 to 0.82 fF, ss_hot | |
-| Bias lines settled to 0.1%, time left of the 5 us after BRDY | at least 0 | 6.4 us | 6.1 us, ff_hot | |
-| Model gain against the transistors' at the same corner | within ±2% | -0.02% | 0.08%, ss_hot | |
-| INL over ±250 fF on the model (stretch, and a project row) | at most 0.1% FS | 0.0003% | 0.013%, ss_hot | |
-| Sequencer bench failures, and unknown outputs after reset in Icarus | 0 | 0 and 0 | | |
-| Sequencer through the stock flow: violations, worst setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 4.26 ns, 0.155 ns | | |
+| Figure | Limit | tt | Worst, corner |
+|---|---|---|---|
+| Conversion error at dC = +200 fF | within ±3% | -0.53% | -0.67%, ss_hot |
+| Conversion error at dC = +250 and -250 fF (full scale) | within ±3% | -0.53%, -0.50% | -0.68%, ss_hot |
+| Conversion error with the sensor's rest capacitance at 2.2 pF (ss_hot) and 1.8 pF (ss_hot_high, ss_cold), +200 and -250 fF | within ±3% | | -0.68%, ss_hot, 2.2 pF |
+| Conversion error under mismatch, 10 samples at tt | within ±3% | -0.26 to -0.67% | |
+| Conversion error under mismatch, 10 samples at ss_hot, +200 and +250 fF | within ±3% | | -0.41 to -0.80% |
+| Settling error at the sampling edge | at most 0.1% | 0.00000004% | 0.00002%, ss_hot |
+| Summing-node common-mode shift at the sampling edge, rest capacitance 1.8 to 2.2 pF | within ±1 mV | 0.01 mV | 0.45 mV, ss_hot, 2.2 pF |
+| Input-referred noise per sample (estimate from .noise plus kT/C) | at most 0.5 fF; project target 0.42 fF | 0.29 fF | 0.36 fF, ss_hot_high |
+| VDS - VDS,sat of the sources, PMOS cascodes, NMOS cascodes and sinks at ±full scale | at least 30 mV each | 74, 264, 240, 82 mV | 52 mV ff_hot, 46, 61, 48 mV ss_hot |
+| Phase margin, charge transfer | at least 60° | 84.8° | 83.5°, ss_cold |
+| Phase margin, autozero | at least 60° | 69.5° | 62.1°, ss_cold |
+| Phase margin, common-mode loop | at least 60° | 85.5° | 83.9°, ss_cold |
+| Phase margin, lowest of the four cascode booster loops | at least 60° | 64.2° | 64.2°, ss_cold |
+| Phase margin, input common-mode loop | at least 60° | 75.3° | 74.2°, ss_hot |
+| Phase margin, ICMFB amplifier in autozero | at least 60° | 66.3° | 63.5°, ss_cold |
+| Reference start-up to 1% | at most 5 us | 1.14 us | 1.40 us, ss_hot_high |
+| Wake-up, PD falling to the first valid sample, worst phase | at most 20 us | 16.7 us | 17.9 us, ss_hot_high |
+| Error of the first valid sample | at most 0.1% | 0.0001% | 0.0021%, ss_cold |
+| Samples flagged valid that are wrong (supply ramp of the bias block, PD entry at a sampling edge, wakes at the worst phases) | 0 | 0 | 0, every corner |
+| Samples flagged valid that are wrong, whole front end, supply ramp 1.35 to 1.62 V, ±250 fF, 10 samples each at ff_hot | 0 | | 1 to 6 in each run, **missed** |
+| Supply at which BRDY rises on a 1 ms ramp, 10 samples at ff_hot and ss_cold | 1.5 to 1.6 V | 1.565 V | 1.540 to 1.587 V |
+| Supply at which VALID first rises on the same ramp | 1.5 to 1.62 V | 1.578 V | 1.553 to 1.594 V |
+| Power-down current (VDD, VCM and VEX) | at most 2 uA | 0.0006 uA | 0.90 uA, ff_hot |
+| Active power at 200 kS/s | at most 1 mW | 0.19 mW | |
+| Offset after CDS, 3σ of 20 samples (stretch) | within ±2 fF | -0.82 to 0.77 fF | -0.74 to 0.72 fF, ss_hot |
+| Bias lines settled to 0.1%, time left of the 5 us after BRDY | at least 0 | 5.0 us | 5.0 us, tt |
+| Model gain against the transistors' at the same corner | within ±2% | 0.01% | 0.07%, ss_cold |
+| Model error less the transistors', +200 and -250 fF | within ±0.1 points | -0.01 | +0.07, ss_cold |
+| INL over ±250 fF on the model (stretch, and a project row) | at most 0.1% FS | 0.0001% | 0.0027%, ss_hot |
+| Sequencer bench failures, and unknown outputs after reset in Icarus | 0 | 0 and 0 | |
+| Sequencer through the stock flow: violations, worst setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 0.258 ns, 0.155 ns | |
 
 The drawn core alone (`signoff run signoff/ota_core.toml`) passes DRC, LVS and its stability row on the
-extracted core, 86.7 to 87.0° at the four corners, in an area of 45,722 um^2.
+extracted core, 83.5 to 85.1° at the five corners, in an area of 79,321 um^2.
 
-The whole-front-end supply ramp misses its row at ff_hot and stands in signoff/pending with its figure,
-beside the crossing runs that no corner holds. The four planted faults (no_startup, vns_resistor and
-sequencer_one_count in the whole front end, layout_pair_pins in the drawn core) are each caught.
+The whole-front-end supply ramp misses its row. Its measurement now judges each sample flagged valid
+against the settled conversion at the supply where it was taken, and the figure above is from
+`signoff sim signoff/stelric.toml frontramp --corner ff_hot --samples 10` at both signs of dC with that
+measurement (the whole run above still held the earlier one and gave 1 to 5). The row stands in
+signoff/pending with its figure, beside the figures that the crossings outside the corners miss and the
+compact redraw of the core, which is not built. The five planted faults (no_startup, vns_resistor,
+model_gain_sign and sequencer_one_count in the whole front end, layout_pair_pins in the drawn core) are
+each caught.
 
 ## Getting started
 
@@ -92,7 +98,7 @@ distribution and the pinned Python packages of requirements.txt:
 | `make test` | builds the same and runs the project's tests (pytest) |
 
 `make sizing` reruns the OTA's sizing sweep, fit and geometric program (about four minutes on three cores),
-`make signoff` runs the sign-off of the whole front end, `make flow` takes the sequencer through the stock
+`make signoff` runs the sign-off of the whole front end, `make crossings` runs the shortest benches at three crossings of process, supply, temperature and passives that no corner holds (about 30 minutes on two cores, outside CI; the OTA core's design note keeps its figures), `make flow` takes the sequencer through the stock
 OpenROAD flow (about a minute), `make sequencer-check` runs the sequencer's bench and reset test, `make plots`
 draws the datasheet's curves again from the last whole sign-off run, and `make doc/ota_core_layout.png` draws
 the picture of the layout again.
