@@ -14,19 +14,19 @@ port in VPS
 note {every cascode gate is driven by a booster of its own, which holds the sink at VNS or the fold node at VPS}
 
 # input pair and tail
-device MT nfet_01v8_lvt {D TAIL G VBN S VSS B VSS} {W 16 L 1 nf 4} {4 units, gp result}
-device M1 nfet_01v8_lvt {D FOLDN G INP S TAIL B VSS} {W 96 L 1 nf 24} {24 fingers, gp result}
-device M2 nfet_01v8_lvt {D FOLDP G INN S TAIL B VSS} {W 96 L 1 nf 24} {24 fingers, gp result}
+device MT nfet_01v8_lvt {D TAIL G VBN S VSS B VSS} {W 16 L 1 nf 4} {4 units, the sizing program's count}
+device M1 nfet_01v8_lvt {D FOLDN G INP S TAIL B VSS} {W 96 L 1 nf 24} {24 fingers, the quietest of 12 to 64 in the sizing check}
+device M2 nfet_01v8_lvt {D FOLDP G INN S TAIL B VSS} {W 96 L 1 nf 24} {24 fingers, the quietest of 12 to 64 in the sizing check}
 
 # pmos sources and cascodes
 device MP1 pfet_01v8_lvt {D FOLDN G VBP S VDD B VDD} {W 144 L 2 nf 12} {3 units, half tail plus the sink}
 device MP2 pfet_01v8_lvt {D FOLDP G VBP S VDD B VDD} {W 144 L 2 nf 12} {3 units, half tail plus the sink}
-device MPC1 pfet_01v8_lvt {D OUTN G PGATEN S FOLDN B FOLDN} {W 80 L 1 nf 10} {twice the gp width for its vds,sat at full scale, own well}
-device MPC2 pfet_01v8_lvt {D OUTP G PGATEP S FOLDP B FOLDP} {W 80 L 1 nf 10} {twice the gp width for its vds,sat at full scale, own well}
+device MPC1 pfet_01v8_lvt {D OUTN G PGATEN S FOLDN B FOLDN} {W 80 L 1 nf 10} {10 fingers, more gain at full scale than the program's 6 for the same noise, own well}
+device MPC2 pfet_01v8_lvt {D OUTP G PGATEP S FOLDP B FOLDP} {W 80 L 1 nf 10} {10 fingers, more gain at full scale than the program's 6 for the same noise, own well}
 
 # nmos cascodes and sinks
-device MNC1 nfet_01v8_lvt {D OUTN G NGATEN S SINKN B VSS} {W 32 L 0.5 nf 8} {twice the gp width for its vds,sat at full scale}
-device MNC2 nfet_01v8_lvt {D OUTP G NGATEP S SINKP B VSS} {W 32 L 0.5 nf 8} {twice the gp width for its vds,sat at full scale}
+device MNC1 nfet_01v8_lvt {D OUTN G NGATEN S SINKN B VSS} {W 32 L 0.5 nf 8} {8 fingers for its vds,sat at full scale, held in the sizing}
+device MNC2 nfet_01v8_lvt {D OUTP G NGATEP S SINKP B VSS} {W 32 L 0.5 nf 8} {8 fingers for its vds,sat at full scale, held in the sizing}
 device MN1 nfet_01v8_lvt {D SINKN G CMC S VSS B VSS} {W 4 L 1 nf 1} {1 unit, half the half tail so the sources and sinks add less noise, on cmc}
 device MN2 nfet_01v8_lvt {D SINKP G CMC S VSS B VSS} {W 4 L 1 nf 1} {1 unit, half the half tail so the sources and sinks add less noise, on cmc}
 

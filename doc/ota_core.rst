@@ -24,7 +24,7 @@ HOLD, HOLDB            in         high during power-down and wake-up
 OTA
 ---
 
-The input pair is nfet_01v8_lvt in weak inversion, on a tail of NMOS bias units. Its drains fold into PMOS source units, and PMOS cascodes carry the rest of the source current down to the outputs. NMOS cascodes and sinks close the output branches. The sink of each side is one unit on CMC, so the common-mode loop steers the whole sink current. Every current is set by a count of units matched to the bias lines (5 uA each at tt).
+The input pair is nfet_01v8_lvt in weak inversion, on a tail of NMOS bias units. Its drains fold into PMOS source units, and PMOS cascodes carry the rest of the source current down to the outputs. NMOS cascodes and sinks close the output branches. The sink of each side is one unit on CMC, so the common-mode loop steers the whole sink current. Every current is set by a count of units matched to the bias lines (7.1 uA each at tt).
 
 Every cascode gate is driven by a booster of its own. The NMOS booster of each side is a pfet_01v8_lvt pair with an NMOS mirror load on half a PMOS unit. It compares the sink with VNS and drives the NMOS cascode's gate, so the sink is held at VNS (0.18 V at tt, 0.20 V at ss_hot) and the output resistance of the branch is the sink's times the cascode's gm·ro times the booster's gain. The PMOS booster is the mirror image, an nfet_01v8 pair with a PMOS mirror load on half an NMOS unit, which holds the fold node at VPS (0.19 V below VDD at tt, 0.21 V at ss_hot). Each booster output carries a MIM capacitor to its cascode's rail, which sets its loop's crossover (see Booster loops). VNS and VPS are drops of the unit current on resistors of the bias block, so they follow the overdrive of the units over the corners (final values of ``signoff sim signoff/stelric.toml startup --samples 0``).
 
@@ -97,7 +97,7 @@ ICMFB
 
 A 1 pF MIM capacitor connects TAIL to the inverting input (INV) of a two-stage Miller amplifier whose output is ICM. While P1E is high, a transmission gate shorts INV to ICM, so the capacitor stores TAIL minus the amplifier's trip point and the amplifier's offset is cancelled. When P1E falls the gate opens, and from then on a rise of TAIL lowers ICM. ICM pulls both summing nodes down through Cicm, and the input pair, acting as a source follower, brings TAIL back to its sampled value. The summing-node common mode therefore returns to its value at the fall of P1E. The non-inverting input is VCP, which lies near mid-supply at every corner, so ICM has room for the swing of about 0.6 V in either direction that the worst Cref mismatch needs.
 
-The first stage is a pfet_01v8_lvt pair in weak inversion on one PMOS unit (5 uA) with a cascoded NMOS mirror, whose cascodes take VCN. The second stage is an nfet_01v8_lvt common source on three PMOS units (15 uA) with cascodes on VCP, so the block draws 20 uA. The loop from ICM through Cicm back to TAIL attenuates by Cicm over the summing node's capacitance, so the amplifier's own crossover is kept near 13 MHz by a 0.4 pF Miller capacitor. In autozero the amplifier is in unity gain instead, so a second Miller capacitor of 2.6 pF is switched in parallel while P1E is high.
+The first stage is a pfet_01v8_lvt pair in weak inversion on one PMOS unit with a cascoded NMOS mirror, whose cascodes take VCN. The second stage is an nfet_01v8_lvt common source on three PMOS units with cascodes on VCP, so the block draws four units. The loop from ICM through Cicm back to TAIL attenuates by Cicm over the summing node's capacitance, so the amplifier's own crossover is kept near 13 MHz by a 0.4 pF Miller capacitor. In autozero the amplifier is in unity gain instead, so a second Miller capacitor of 2.6 pF is switched in parallel while P1E is high.
 
 The autozero switch is a T of two lvt transmission gates, because ordinary devices do not conduct at mid-supply at ss_cold. The INV side (MZN, MZP) opens on P1E and carries half-size dummies on INV to cancel its charge injection. The ICM side (MYN, MYP) opens on P1, 50 ns later, and at the same edge MG, an nfet_01v8 of 0.5 um length, holds the T's middle node AZM at VCP, near ICM's autozero level, until the next PH1. ICM moves by up to 0.6 V in PH2, and across a single gate the drawn core coupled 1.4 fF of it into the floating INV, which moved the summing-node common mode by 1.3 mV. With the middle held, ICM couples only into AZM. The drawn core keeps AZM between VSS tracks, because 2.9 fF from AZM to the CMFB's refresh plate TOPP took the shift to -1.7 mV at ss_cold. Leakage into INV at 125 C makes TAIL drift in PH2, by 0.025 mV/us at ss_hot with the 1 pF sampling capacitor.
 
@@ -124,27 +124,13 @@ MSN, MSP       lvt                 0.42 / 0.15, 0.84 / 0.35   extra Miller in au
 Sizing
 ------
 
-The OTA is sized by statistical geometric programming (S. R. Chowdhury, S. Bhardwaj, J. Kitchen, Design Automation of CMOS Op-Amps Using Statistical Geometric Programming, sections II and III.A). ``make sizing`` runs the flow in sizing/ and writes the sizing summary, which lists every exponent and R\ :sup:`2`.
+The OTA is sized by statistical geometric programming (S. R. Chowdhury, S. Bhardwaj, J. Kitchen, Design Automation of CMOS Op-Amps Using Statistical Geometric Programming, sections II and III.A). ``make sizing`` runs the flow in sizing/ (about 20 minutes on three cores) and writes the sizing summary, which lists every exponent, R\ :sup:`2`, bound and check.
 
-The sweep draws 240 log-uniform samples (fixed seed) of six variables: the input pair fingers, the tail units, the sink units per side, the finger counts of the PMOS and NMOS cascodes, and the length of R3 in the bias block, which sets the fold headroom VDD - VPS. The pair and the tail are even, so the pair fills a common-centroid quad and the tail splits between the halves. Each source carries half the tail plus the sink units. Every sample runs on copies of the xschem netlists of ota (counts as parameters) and bias (R3's length as a parameter), in three parallel ngspice processes of one thread each, at two corners. At tt each sample has two loops side by side, the PH2 loop with beta = 0.081 and 1.76 pF of effective load and the PH1 loop in unity gain into 7.5 pF through S1 as transistors of the switch block's sizes, with the CMFB held in one phase. At ss_hot a dc loop holds the outputs at ±0.452 V, full scale with Cf at cap_low, and the differential gain is taken there with the common-mode loop closed at every frequency by a servo on CMC, which is acceptable in this design tool and nowhere else. The bias lines come from the bias block's own schematic at both corners, so the ss_hot sweep carries the 1.68 times higher reference current of that corner. The sweep takes about three minutes.
+The sweep draws 480 log-uniform samples (fixed seed) of six variables: the input pair fingers, the tail units, the sink units per side, the PMOS cascode fingers, and the lengths of R3 and R2 in the bias block, which set the fold and sink headroom. The PMOS source unit is shared with the bias block and every copy of VBP, so it is not a variable, and the NMOS cascode is held at its 8 fingers, because no fit gave it an exponent above 0.09 (section III.A leaves such variables out). Every sample runs on copies of the xschem netlists of ota and bias, with the wiring capacitance of the extracted core lumped onto the OTA's nets, at tt in the PH2 and PH1 loops and at ss_hot with the outputs held at full scale. Each booster loop is broken at the cascode gate it drives, and the saturation margins of the sources and sinks are read at full scale at ss_hot.
 
-For the DC gain at tt, the gain at full scale at ss_hot, the PH2 loop crossover, the phase margin in each phase, the PH2 output noise (10 kHz to 1 GHz), the input-referred noise per sample and the OTA power, a monomial in the six variables is fitted by least squares in log space on every sample that ran. The sizing summary gives R\ :sup:`2`, the RMS error and the largest error of each fit on a held-out quarter of the samples. The full-scale gain is the hardest to fit (R\ :sup:`2` 0.92, an RMS error of 49%), because it falls steeply once the fold headroom leaves the PMOS cascode in deep triode, and the phase margins have an R\ :sup:`2` under 0.5 over their narrow range. Saturation is a reported figure and not a filter: the boosted cascodes are meant to work below saturation at full scale, and the smallest vds - vdsat of the stacked devices there is -27 mV for the kept sizes.
+Noise is the specification's main figure and power sits far inside its budget, so the program minimises the input-referred noise per sample at tt under these bounds, each aimed inside by the held-out RMS error of its fit: OTA power at most 0.3 mW at tt, 70 dB at tt and 64 dB at full scale at ss_hot, a PH2 crossover of 1 MHz, 65 degrees in PH1 and PH2, 60 degrees in each booster loop, and 30 mV of saturation margin at the sources and sinks. The fits have held-out RMS errors of 0.1 to 8.2%, except the gain at full scale (21.8%), which falls steeply once the PMOS cascode is squeezed and whose bound is aimed inside by that error.
 
-The geometric program minimises power under the bounds below, as a linear program in the logarithms solved with scipy. Each bound is aimed inside by the held-out RMS error of its fit, and the whole-finger neighbours of the solution that the models put inside the bounds are simulated again at both corners in order of predicted power, so that the first that meets every bound in simulation is kept. The input-referred noise per sample adds, in power, the PH2 output noise and the PH1 noise frozen on the summing nodes, multiplied by (Csum + Cf) / Cf with the input pair's gate capacitance from the operating point. Its bound, 0.41 fF at tt, leaves the noise row 12% for the step to ss_hot and 5% to spare. The figures are from the check of the rounded sizes in the sizing summary.
-
-==================================  ===========  =============  =============
-Figure                              Bound        Predicted      Simulated
-==================================  ===========  =============  =============
-DC gain, tt                         >= 70 dB     88.5 dB        88.4 dB
-Gain at full scale, ss_hot          >= 63 dB     70.6 dB        71.4 dB
-PH2 loop crossover, tt              >= 1.0 MHz   1.71 MHz       1.57 MHz
-PH2 phase margin, tt                >= 65 deg    86.0 deg       87.7 deg
-PH1 phase margin, tt                >= 65 deg    74.9 deg       81.9 deg
-Noise per sample, tt                <= 0.41 fF   0.399 fF       0.400 fF
-OTA power, tt                       minimised    83.3 uW        83.0 uW
-==================================  ===========  =============  =============
-
-The kept sizes are 24 input fingers, 4 tail units, 2 sink units per side, 5 PMOS and 4 NMOS cascode fingers, and R3 = 25 um, a fold headroom of 0.19 V at ss_hot. The crossover bound is the settling budget (0.81 MHz) with margin. Three earlier results of the program were simulated in the benches and replaced: 8 input fingers with 11 PMOS cascode fingers before the NMOS boosters had standard-threshold inputs, then 24 input fingers with 4 PMOS cascode fingers under a bound on the PH2 output noise alone, which gave 0.506 fF at ss_hot in the noise bench because the larger pair raises the noise gain of the frozen PH1 noise. The bound on the noise per sample replaced it.
+The program's rounded point (64 input fingers, 4 tail units, 1 sink unit, 6 PMOS cascode fingers, R3 = 30 um, R2 = 24.5 um) meets every bound in the sweep's simulation, with 0.277 fF. The drawn sizes (24, 4, 1, 10, 24.5 um and 26 um) meet them too, with 0.270 fF and twice the gain at full scale, and so does the best swept sample (0.270 fF). The difference is inside the noise fit's 3.2% error. Noise has a minimum inside the range of input fingers (0.2748, 0.2704, 0.2713 and 0.2760 fF at 12, 24, 40 and 64 fingers with the other drawn sizes), which a monomial cannot follow, so the drawn 24 fingers are kept. These figures are from the sweep's decks on the schematic with the lumped wiring loads, and the sign-off benches on the extracted core give the figures of the other sections.
 
 Loop stability
 --------------

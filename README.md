@@ -97,7 +97,7 @@ distribution and the pinned Python packages of requirements.txt:
 | `make main` | builds the netlists, the sequencer and the layout of the OTA core, and runs the whole front end converting at typical, printing its figures |
 | `make test` | builds the same and runs the project's tests (pytest) |
 
-`make sizing` reruns the OTA's sizing sweep, fit and geometric program (about four minutes on three cores),
+`make sizing` reruns the OTA's sizing sweep, fit and geometric program (about 20 minutes on three cores),
 `make signoff` runs the sign-off of the whole front end, `make crossings` runs the shortest benches at three crossings of process, supply, temperature and passives that no corner holds (about 30 minutes on two cores, outside CI; the OTA core's design note keeps its figures), `make flow` takes the sequencer through the stock
 OpenROAD flow (about a minute), `make sequencer-check` runs the sequencer's bench and reset test, `make plots`
 draws the datasheet's curves again from the last whole sign-off run, and `make doc/ota_core_layout.png` draws
