@@ -104,7 +104,7 @@ ff_hot       -0.005          0.0004   -0.616%                -0.617%            
 
 The transistors' errors in the same runs are -0.526 and -0.501% at tt, -0.522 and -0.502% at ss_cold, -0.666 and -0.644% at ss_hot, -0.463 and -0.446% at ss_hot_high and -0.611 and -0.579% at ff_hot, at +200 and -250 fF.
 
-The rows model_match (within ±2%) and inl (at most 0.1% of full scale, a stretch row) are met at every corner, and so are the project rows model_linearity, which gates the same INL figure, and model_error_match, which holds error_match_pts within ±0.1 points. The planted fault vns_resistor gives R2 of the bias block one zero too many, which raises the sinks from 0.23 to 0.43 V at ss_hot. The gain at zero output hardly moves, but at full scale it falls to 63.1 dB at ss_hot and 56.8 dB at ff_hot, and the model's INL rises to 0.31 and 0.35% of full scale there.
+The rows model_match (within ±2%) and inl (at most 0.1% of full scale, a stretch row) are met at every corner, and so are the project rows model_linearity, which gates the same INL figure, and model_error_match, which holds error_match_pts within ±0.1 points. The planted fault vns_resistor gives R2 of the bias block one zero too many (260 um in place of 26 um), which raises the sinks far above their 0.20 V and squeezes the NMOS cascodes at full scale. In the fault check of ``signoff run signoff/stelric.toml --only faults`` the model's INL rises to 0.23% of full scale at ff_hot and 0.096% at ss_hot, so model_linearity fails at ff_hot.
 
 Agreement with the transistors
 ------------------------------
@@ -125,4 +125,4 @@ gain table mirrored       -0.041  -0.055   +0.078  -0.072       +0.019  nowhere,
 
 The mirrored table is a miss. The block run of the symmetric core gives the same gain at plus and minus each output level to the printed digits, so mirroring does not change the model at all. It would matter only for a table taken from an unbalanced core, which the model bench never runs. Deleting the finite-gain term is caught only where the gain is lowest, because at tt, ss_hot_high and ff_hot the term is 0.05 to 0.06% and within the row's tolerance.
 
-The planted fault model_gain_sign writes the finite-gain correction as a product with the sign of 1 / (Aβ) turned. It gives +0.463 points at ss_cold under ``signoff sim`` of a patched copy (model_match stays met at 0.47%), and +0.27 and +0.13 points at ss_hot and ff_hot in the scratch runs.
+The planted fault model_gain_sign writes the finite-gain correction as a product with the sign of 1 / (Aβ) turned. With the present OTA, whose finite-gain share is small, it gives +0.109 points at ss_cold and +0.124 points at ss_hot in the same fault check, and +0.05 to +0.08 points at the other corners, so model_error_match fails at two corners. With the OTA before its sources were widened it gave +0.463 points at ss_cold.
