@@ -402,20 +402,74 @@ def wakeup(data, settled_periods=10, limit_pct=0.1):
             "brdy_after_edge_ns": min(after_edge) * 1e9, "brdy_before_edge_ns": min(before_edge) * 1e9}
 
 
-def supplyramp(data, limit_pct=0.1):
-    """Samples flagged valid while the supply ramps with pd low, against the last sample of the run, which
-    is long settled: how many are off it by more than the limit, the worst error among them, how many are
-    flagged valid, and the supply at the first that is."""
+def holds(supplies, tolerance):
+    """Runs of consecutive samples taken at one supply, as (supply, first index, index after the last)."""
+    runs = []
+    for index, supply in enumerate(supplies):
+        if runs and abs(supply - runs[-1][0]) <= tolerance:
+            runs[-1][2] = index + 1
+        else:
+            runs.append([supply, index, index + 1])
+    return [tuple(run) for run in runs]
+
+
+def furthest(values):
+    return max(values, key=abs)
+
+
+def supplyramp(data, limit_pct=0.1, bound_pct=3.0, settled_pct=0.005, tolerance=1e-3):
+    """Samples flagged valid while the supply climbs in steps with pd low. The ramp ends where the supply
+    first falls, and the run then holds each of its upper steps in turn. A sample flagged valid on the way up
+    is wrong if it is off the settled conversion at its own supply by more than the limit, or off
+    2 dc vex / cf by more than the bound. The settled conversion at a supply is the last sample of the last
+    hold at that supply, whose last two samples must be flagged valid and agree within settled_pct."""
     taken = samples(data, follow_supply=True)
-    if not taken or not taken[-1][2]:
-        raise MeasureError("the last sample of the run is not flagged valid, so nothing settled to compare with")
-    settled = taken[-1][1]
-    if settled == 0:
-        raise MeasureError("the settled output is zero")
-    flagged = [(time, vdiff) for time, vdiff, flag in taken if flag]
-    errors = [abs(vdiff / settled - 1) * 100 for _, vdiff in flagged]
-    return {"ramp_wrong_valid": sum(error > limit_pct for error in errors), "ramp_error_pct": max(errors),
-            "ramp_valid_vdd_v": at(data, "v(vdd)", flagged[0][0]), "ramp_valid_count": len(flagged)}
+    if not taken:
+        raise MeasureError("ph2 never falls, so nothing is sampled")
+    supplies = [at(data, "v(vdd)", time) for time, _, _ in taken]
+    end = next((index for index in range(1, len(taken)) if supplies[index] < supplies[index - 1] - tolerance), len(taken))
+    references = [(supply, taken[after - 2], taken[after - 1])
+                  for supply, first, after in holds(supplies, tolerance) if after - first >= 2]
+
+    def reference(supply):
+        nearby = [entry for entry in references if abs(entry[0] - supply) <= tolerance]
+        if not nearby:
+            raise MeasureError(f"no hold of the supply at {supply:.4f} V gives a settled conversion to judge against")
+        _, previous, last = nearby[-1]
+        if not (previous[2] and last[2]):
+            raise MeasureError(f"the hold at {supply:.4f} V does not end flagged valid, so it is no settled reference")
+        if last[1] == 0:
+            raise MeasureError(f"the settled output at {supply:.4f} V is zero")
+        drift = abs(previous[1] / last[1] - 1) * 100
+        if drift > settled_pct:
+            raise MeasureError(f"the output still drifts by {drift:.4f}% at the end of the hold at {supply:.4f} V")
+        return last[1], drift
+
+    top = max(supplies[:end])
+    if supplies[end - 1] < top - tolerance:
+        raise MeasureError("the ramp does not end at its highest supply")
+    top_output, top_drift = reference(top)
+    flagged = [(taken[index][0], taken[index][1], supplies[index]) for index in range(end) if taken[index][2]]
+    if not flagged:
+        raise MeasureError("no sample of the ramp is flagged valid")
+    ideal = 2 * column(data, "v(dcf)")[0] * at(data, "v(vexs)", flagged[0][0]) / replica_capacitance(data)
+    if ideal == 0:
+        raise MeasureError("the ideal output is zero, so dc or vex is missing")
+
+    errors, shifts, gains, drifts = [], [], [], [top_drift]
+    for time, vdiff, supply in flagged:
+        settled, drift = reference(supply)
+        drifts.append(drift)
+        errors.append(abs(vdiff / settled - 1) * 100)
+        gains.append((vdiff / ideal - 1) * 100)
+        if supply < top - tolerance:
+            shifts.append((vdiff / top_output - 1) * 100)
+    wrong = sum(error > limit_pct or abs(gain) > bound_pct for error, gain in zip(errors, gains))
+    figures = {"ramp_wrong_valid": wrong, "ramp_error_pct": max(errors), "ramp_gain_error_pct": furthest(gains),
+               "ramp_reference_drift_pct": max(drifts), "ramp_valid_vdd_v": flagged[0][2], "ramp_valid_count": len(flagged)}
+    if shifts:
+        figures["ramp_top_difference_pct"] = furthest(shifts)
+    return figures
 
 
 def saturation_margins(data, devices, before=5e-9):

@@ -445,21 +445,34 @@ def test_ramp_without_a_rise_fails(tmp_path):
         measure.ramp(measure.read(tmp_path / "wave.txt"))
 
 
-def supplying(valid_from=30e-6, factors=None, stop=150.5e-6, valid_to=None, low=1.35):
-    """The whole front end through a supply ramp from 1.35 to 1.62 V over 100 us with pd low, the phases
-    following the supply, valid high from the given time and the output of period k at 0.64 V times
-    factors[k]."""
-    time = np.arange(0, stop, 2e-9)
-    vdd = low + (1.62 - low) * np.minimum(time / 100e-6, 1)
-    periods = int(stop / PERIOD) + 1
-    ph2 = sum(pulse(time, k * PERIOD + 2.3e-6, k * PERIOD + 4.9e-6) for k in range(periods))
-    scale = np.ones_like(time)
-    for period, factor in (factors or {}).items():
-        scale[(time >= period * PERIOD) & (time < (period + 1) * PERIOD)] = factor
-    vdiff = 0.64 * scale
-    flag = (time >= valid_from) & (time < (valid_to or 2 * stop))
+STEPS = [1.35 + 0.0135 * step for step in range(21)]
+RAMP = [1.35] + STEPS[1:] + [1.62] * 7
+DESCENT = [level for level in reversed(STEPS[15:20]) for _ in range(7)]
+
+
+def static_conversion(supply):
+    """1% under 2 dc vex / cf = 0.8 V at 1.62 V, and 0.15% lower at 1.5795 V."""
+    return 0.8 * 0.99 * (1 + (supply - 1.62) * 0.0015 / 0.0405)
+
+
+def staircase(valid_from=17, outputs=None, static=static_conversion, levels=RAMP + DESCENT, valid_to=None, cf=0.5e-12):
+    """The front end through the supply steps of the ramp bench, one a period and each taken 0.5 to 1.5 us into
+    it: up from 1.35 to 1.62 V, eight periods at 1.62 V, then down the top five steps with seven periods at
+    each. The output of period k is the static conversion at its supply times outputs[k], and valid is high
+    from period valid_from until period valid_to."""
+    stop = len(levels) * PERIOD + 0.5e-6
+    time = np.arange(0, stop, 10e-9)
+    period = np.minimum((time // PERIOD).astype(int), len(levels) - 1)
+    previous = np.array([levels[0]] + levels[:-1])[period]
+    share = np.clip((time - period * PERIOD - 0.5e-6) / 1e-6, 0, 1)
+    vdd = previous + (np.array(levels)[period] - previous) * share
+    ph2 = sum(pulse(time, k * PERIOD + 2.3e-6, k * PERIOD + 4.9e-6) for k in range(len(levels)))
+    factors = np.array([static(level) * (outputs or {}).get(k, 1.0) for k, level in enumerate(levels)])
+    vdiff = factors[period]
+    flag = (period >= valid_from) & (period < (valid_to or len(levels)))
     return {"time": time, "v(vdd)": vdd, "v(ph2)": vdd * ph2, "v(outp)": 0.81 + vdiff / 2, "v(outn)": 0.81 - vdiff / 2,
-            "v(valid)": vdd * flag}
+            "v(valid)": vdd * flag, "v(vexs)": np.full_like(time, 0.8), "v(dcf)": np.full_like(time, 250e-15),
+            "v(rep)": time * 1e4, "i(vrep)": np.full_like(time, -cf * 1e4)}
 
 
 def ramp_figures(tmp_path, columns):
@@ -468,39 +481,85 @@ def ramp_figures(tmp_path, columns):
 
 
 def test_supply_ramp_known_answer(tmp_path):
-    figures = ramp_figures(tmp_path, supplying(factors={3: 0.5, 7: 1.002, 12: 0.9995}))
-    assert figures["ramp_valid_vdd_v"] == pytest.approx(1.35 + 0.27 * 34.899 / 100, abs=1e-4)
-    assert figures["ramp_valid_count"] == 24
-    assert figures["ramp_wrong_valid"] == 1
-    assert figures["ramp_error_pct"] == pytest.approx(0.2, rel=1e-6)
-    figures = ramp_figures(tmp_path, supplying(valid_from=61e-6, factors={7: 1.002, 12: 0.9985, 13: 1.0011}))
-    assert figures["ramp_valid_vdd_v"] == pytest.approx(1.35 + 0.27 * 64.899 / 100, abs=1e-4)
-    assert figures["ramp_valid_count"] == 18
-    assert figures["ramp_wrong_valid"] == 2
+    figures = ramp_figures(tmp_path, staircase())
+    assert figures["ramp_wrong_valid"] == 0
+    assert figures["ramp_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["ramp_top_difference_pct"] == pytest.approx(-0.15, abs=1e-5)
+    assert figures["ramp_gain_error_pct"] == pytest.approx((0.99 * 0.9985 - 1) * 100, abs=1e-4)
+    assert figures["ramp_reference_drift_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["ramp_valid_vdd_v"] == pytest.approx(1.5795, abs=1e-6)
+    assert figures["ramp_valid_count"] == 11
 
 
-def test_supply_ramp_judges_at_the_supply_of_the_moment(tmp_path):
-    # at 0.7 V a valid flag and a ph2 of 0.7 V are both high, though under half the final supply
-    figures = ramp_figures(tmp_path, supplying(valid_from=0, low=0.6, factors={1: 0.9}))
+def test_supply_ramp_unsettled_sample_is_wrong(tmp_path):
+    figures = ramp_figures(tmp_path, staircase(outputs={18: 1.002, 19: 0.9992}))
     assert figures["ramp_wrong_valid"] == 1
-    assert figures["ramp_valid_vdd_v"] == pytest.approx(0.6 + 1.02 * 4.899 / 100, abs=1e-4)
-    assert figures["ramp_valid_count"] == 30
+    assert figures["ramp_error_pct"] == pytest.approx(0.2, rel=1e-4)
+    figures = ramp_figures(tmp_path, staircase(outputs={20: 1.0015, 21: 1.0009}))
+    assert figures["ramp_wrong_valid"] == 1
+    assert figures["ramp_error_pct"] == pytest.approx(0.15, rel=1e-4)
+
+
+def test_supply_ramp_settled_sample_outside_the_bound_is_wrong(tmp_path):
+    for scale, sign in ((0.985, -1), (1.015, 1)):
+        figures = ramp_figures(tmp_path, staircase(static=lambda supply: 0.8 * scale * (1 - sign * (supply - 1.62) * 0.4)))
+        assert figures["ramp_wrong_valid"] == 1
+        assert figures["ramp_error_pct"] == pytest.approx(0, abs=1e-6)
+        assert figures["ramp_gain_error_pct"] == pytest.approx((scale * (1 + sign * 0.0405 * 0.4) - 1) * 100, abs=1e-4)
+
+
+def test_supply_ramp_conversion_error_uses_the_replica(tmp_path):
+    figures = ramp_figures(tmp_path, staircase(cf=0.25e-12))
+    assert figures["ramp_gain_error_pct"] == pytest.approx((0.99 * 0.9985 / 2 - 1) * 100, abs=1e-4)
+    assert figures["ramp_wrong_valid"] == 11
 
 
 def test_supply_ramp_worst_in_both_orders(tmp_path):
-    for factors in ({8: 0.998, 20: 1.0015}, {8: 1.0015, 20: 0.998}):
-        assert ramp_figures(tmp_path, supplying(factors=factors))["ramp_error_pct"] == pytest.approx(0.2, rel=1e-6)
+    for outputs in ({18: 0.998, 20: 1.0015}, {18: 1.0015, 20: 0.998}):
+        figures = ramp_figures(tmp_path, staircase(outputs=outputs))
+        assert figures["ramp_error_pct"] == pytest.approx(0.2, rel=1e-4)
+        assert figures["ramp_wrong_valid"] == 2
+    for low, high, worst in ((0.9985, 1.0012, -0.15), (0.9992, 1.0018, 0.18)):
+        for outputs in ({17: low, 19: high}, {17: high, 19: low}):
+            figures = ramp_figures(tmp_path, staircase(outputs=outputs, static=lambda supply: 0.792))
+            assert figures["ramp_top_difference_pct"] == pytest.approx(worst, abs=1e-5)
+    for values in ([-0.3, 0.2], [0.2, -0.3]):
+        assert measure.furthest(values) == -0.3
+    for values in ([0.3, -0.2], [-0.2, 0.3]):
+        assert measure.furthest(values) == 0.3
 
 
-def test_supply_ramp_fails_without_a_valid_end(tmp_path):
+def test_supply_ramp_reference_must_have_settled(tmp_path):
+    figures = ramp_figures(tmp_path, staircase(outputs={47: 1.00004}))
+    assert figures["ramp_reference_drift_pct"] == pytest.approx(0.004, rel=1e-3)
     with pytest.raises(measure.MeasureError):
-        ramp_figures(tmp_path, supplying(valid_to=140e-6))
+        ramp_figures(tmp_path, staircase(outputs={47: 1.0001}))
     with pytest.raises(measure.MeasureError):
-        ramp_figures(tmp_path, supplying(valid_from=200e-6))
-    columns = supplying()
-    del columns["v(valid)"]
+        ramp_figures(tmp_path, staircase(outputs={26: 0.9999}))
+    # a hold that no flagged sample needs is not judged
+    assert ramp_figures(tmp_path, staircase(outputs={61: 1.001}))["ramp_wrong_valid"] == 0
+
+
+def test_supply_ramp_fails_without_a_reference(tmp_path):
     with pytest.raises(measure.MeasureError):
-        ramp_figures(tmp_path, columns)
+        ramp_figures(tmp_path, staircase(levels=RAMP))
+    with pytest.raises(measure.MeasureError):
+        ramp_figures(tmp_path, staircase(valid_from=14))
+    with pytest.raises(measure.MeasureError):
+        ramp_figures(tmp_path, staircase(valid_to=45))
+    with pytest.raises(measure.MeasureError):
+        ramp_figures(tmp_path, staircase(valid_from=30))
+    assert ramp_figures(tmp_path, staircase(levels=RAMP, valid_from=20))["ramp_valid_count"] == 8
+
+
+def test_supply_ramp_fails_on_missing_columns(tmp_path):
+    for name in ("v(valid)", "v(dcf)", "v(vexs)", "i(vrep)"):
+        columns = staircase()
+        del columns[name]
+        with pytest.raises(measure.MeasureError):
+            ramp_figures(tmp_path, columns)
+    with pytest.raises(measure.MeasureError):
+        ramp_figures(tmp_path, staircase(static=lambda supply: 0.0))
 
 
 def test_supply_ramp_garbled_input_fails():
