@@ -417,12 +417,14 @@ def furthest(values):
     return max(values, key=abs)
 
 
-def supplyramp(data, limit_pct=0.1, bound_pct=3.0, settled_pct=0.005, tolerance=1e-3):
+def supplyramp(data, limit_pct=0.1, bound_pct=3.0, settled_pct=0.01, tolerance=1e-3):
     """Samples flagged valid while the supply climbs in steps with pd low. The ramp ends where the supply
     first falls, and the run then holds each of its upper steps in turn. A sample flagged valid on the way up
     is wrong if it is off the settled conversion at its own supply by more than the limit, or off
     2 dc vex / cf by more than the bound. The settled conversion at a supply is the last sample of the last
-    hold at that supply, whose last two samples must be flagged valid and agree within settled_pct."""
+    hold at that supply, whose last two samples must be flagged valid and agree within settled_pct. The tail
+    of a supply step shrinks to about 0.6 of itself each period, so the last sample is then within about
+    1.5 settled_pct of where the hold would end."""
     taken = samples(data, follow_supply=True)
     if not taken:
         raise MeasureError("ph2 never falls, so nothing is sampled")

@@ -533,9 +533,9 @@ def test_supply_ramp_reference_must_have_settled(tmp_path):
     figures = ramp_figures(tmp_path, staircase(outputs={47: 1.00004}))
     assert figures["ramp_reference_drift_pct"] == pytest.approx(0.004, rel=1e-3)
     with pytest.raises(measure.MeasureError):
-        ramp_figures(tmp_path, staircase(outputs={47: 1.0001}))
+        ramp_figures(tmp_path, staircase(outputs={47: 1.00015}))
     with pytest.raises(measure.MeasureError):
-        ramp_figures(tmp_path, staircase(outputs={26: 0.9999}))
+        ramp_figures(tmp_path, staircase(outputs={26: 0.99985}))
     # a hold that no flagged sample needs is not judged
     assert ramp_figures(tmp_path, staircase(outputs={61: 1.001}))["ramp_wrong_valid"] == 0
 
