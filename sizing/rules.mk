@@ -1,5 +1,5 @@
 .PHONY: sizing
 
-# the sweep runs three ngspice processes of one thread each, at two corners, for several minutes
+# 480 samples at two corners in three ngspice processes of one thread each, about 20 minutes
 sizing: build/xschem/ota.spice build/xschem/cmfb.spice build/xschem/bias.spice
 	cd sizing && $(PYTHON) run.py
