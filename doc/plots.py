@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
+CORNERS = ["tt", "ss_cold", "ss_hot", "ss_hot_high", "ff_hot"]
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ss_hot_high": "tab:purple", "ff_hot": "tab:orange"}
 
 
 def small(figure, path):

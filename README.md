@@ -33,8 +33,7 @@ own design note under doc/.
 ## Results
 
 The figures below come from one whole `signoff run signoff/stelric.toml` of this revision at the five
-corners of the locked limits (tt; ss_cold; ss_hot; ss_hot_high; ff_hot), except the whole-front-end ramp,
-whose row is given from the runs of its repaired measurement (see below). In that run every bench that
+corners of the locked limits (tt; ss_cold; ss_hot; ss_hot_high; ff_hot). In that run every bench that
 holds the OTA core simulates its extracted netlist (Magic, capacitance only), and the bias block and the
 switch bank are schematics (xschem leaves netlisted with junction areas and wire-load estimates). The rows
 on the model come from the model bench of the same run, whose parameters are block runs of the extracted
@@ -78,10 +77,9 @@ doc/datasheet.rst, gives the full table with minimum, typical and maximum, the t
 The drawn core alone (`signoff run signoff/ota_core.toml`) passes DRC, LVS and its stability row on the
 extracted core, 83.5 to 85.1° at the five corners, in an area of 79,321 um^2.
 
-The whole-front-end supply ramp misses its row. Its measurement now judges each sample flagged valid
-against the settled conversion at the supply where it was taken, and the figure above is from
-`signoff sim signoff/stelric.toml frontramp --corner ff_hot --samples 10` at both signs of dC with that
-measurement (the whole run above still held the earlier one and gave 1 to 5). The row stands in
+The whole-front-end supply ramp misses its row. Its measurement judges each sample flagged valid
+against the settled conversion at the supply where it was taken, and 3 to 6 samples a run are wrong
+at +250 fF and 1 to 2 at -250 fF. The row stands in
 signoff/pending with its figure, beside the figures that the crossings outside the corners miss and the
 compact redraw of the core, which is not built. The five planted faults (no_startup, vns_resistor,
 model_gain_sign and sequencer_one_count in the whole front end, layout_pair_pins in the drawn core) are
