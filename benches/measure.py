@@ -491,6 +491,14 @@ def saturation_margins(data, devices, before=5e-9):
     return margins
 
 
+def report(figures):
+    """Prints each figure as sign-off reads it, and fails on one that is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments):
     kind, path = arguments[0], os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments[1])
     data = read_ac(path) if kind == "stability" else read(path)
@@ -513,10 +521,7 @@ def main(arguments):
         figures = supplyramp(data)
     else:
         raise MeasureError(f"no figures of kind {kind}")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    report(figures)
 
 
 if __name__ == "__main__":

@@ -97,8 +97,7 @@ def main():
         for role, margin in measure.saturation_margins(data, {role: [vector(path, model, "vds") for path, model in members]
                                                                for role, members in found.items()}).items():
             worst[role] = min(worst.get(role, margin), margin)
-    for role, margin in worst.items():
-        print(f"{role}_margin_mv = {margin * 1e3:.6g}")
+    measure.report({f"{role}_margin_mv": margin * 1e3 for role, margin in worst.items()})
 
 
 if __name__ == "__main__":

@@ -3,23 +3,19 @@
 gates of the cascode fingers split off each booster output so that the deck can break every booster loop at
 the gate it drives, and prints the margins of benches/measure.py."""
 
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT.parent / "model"))
 import measure  # noqa: E402
+from characterise import BenchError, environment, spice  # noqa: E402
 
 GATES = ("xota_pgaten", "xota_pgatep", "xota_ngaten", "xota_ngatep")
 OUTPUTS = ("outp", "outn")
-
-
-class BenchError(Exception):
-    pass
 
 
 def split_gates(netlist, gates=GATES, core="ota_core"):
@@ -73,26 +69,13 @@ def deck(bench, header, netlist):
 
 
 def main():
-    header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    if not header or not netlist:
-        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     split = folder / "cells_split.spice"
     split.write_text(split_gates(Path(netlist).read_text()))
-    run = folder / "stability.sp"
-    run.write_text(deck((ROOT / "stability.sp").read_text(), header, split.name))
     (folder / "loops.txt").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
-    (folder / "stability.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b|singular|no convergence|unknown (node|vector)", line, re.IGNORECASE)]
-    if result.returncode or errors:
-        raise BenchError("the stability deck failed: " + (errors[0] if errors else f"exit {result.returncode}"))
-    figures = measure.stability(measure.read_ac(folder / "loops.txt"))
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    spice(deck((ROOT / "stability.sp").read_text(), header, split.name), "stability", folder)
+    measure.report(measure.stability(measure.read_ac(folder / "loops.txt")))
 
 
 if __name__ == "__main__":

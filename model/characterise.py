@@ -68,7 +68,7 @@ def spice(deck_text, name, folder):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b|singular|timestep too small|no convergence", line, re.IGNORECASE)]
+              if re.search(r"\berror\b|singular|timestep too small|no convergence|unknown (node|vector)", line, re.IGNORECASE)]
     if result.returncode or errors:
         raise BenchError(f"{name} failed, see {log}: " + (errors[0] if errors else f"exit {result.returncode}"))
 
@@ -397,10 +397,7 @@ def main():
         "brdy_us": started["brdy_us"],
         "brdy_trip_v": trip,
     }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    measure.report(figures)
 
 
 if __name__ == "__main__":
