@@ -21,8 +21,8 @@ device MP3 pfet_01v8_lvt {D CASCODESOURCE G VBP S VDD B VDD} {W 48 L 2 nf 4} {pm
 device MN3 nfet_01v8_lvt {D CASCODESOURCE G PDB S VCN B VSS} {W 2 L 0.5 nf 1} {stacks mp3 leakage in power-down, lvt to pass vcn at 1.62 v}
 device MN4 nfet_01v8_lvt {D VCN G VCN S VNS B VSS} {W 2 L 0.5 nf 1} {cascode replica of the icmfb mirror, half its density so the mirror below it keeps its vds over the lowered vns}
 device R2 res_high_po_0p35 {P VNS M VSS B VSS} {L 26} {0.20 v at ss_hot, the ota's sinks 50 mv over their vds,sat through the boosters}
-device R3 res_high_po_0p35 {P VDD M VPS B VSS} {L 24.5} {0.21 v at ss_hot, the ota's sources 55 mv over their vds,sat through the boosters}
-device R3B res_high_po_0p35 {P VPS M PCAS B VSS} {L 11.5} {with r3, unit drain 0.28 v below vdd at ss_hot}
+device R3 res_high_po_0p35 {P VDD M VPS B VSS} {L 24} {0.21 v at ss_hot, the ota's sources and pmos cascodes share the fold margin under mismatch}
+device R3B res_high_po_0p35 {P VPS M PCAS B VSS} {L 12} {with r3, unit drain 0.28 v below vdd at ss_hot}
 device MP4 pfet_01v8_lvt {D VCP G VCP S PCAS B VDD} {W 8 L 0.5 nf 1} {cascode replica of the icmfb load}
 device MN5 nfet_01v8_lvt {D VCP G VBN S VSS B VSS} {W 4 L 1 nf 1} {nmos unit}
 
