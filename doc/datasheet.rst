@@ -88,12 +88,12 @@ Integral nonlinearity over ±250 fF                          0.0001      0.0027 
 Model gain against transistors                   -0.005     0.011       0.066      %         model
 OTA DC gain at zero output                       92.4       99.3        99.3       dB        block run
 OTA DC gain at full scale                        92.0       99.1        99.1       dB        block run
-Phase margin, charge transfer                    83.5       84.8                   deg       extracted core
-Phase margin, autozero                           62.1       69.5                   deg       extracted core
+Phase margin, charge transfer                    83.3       84.6                   deg       extracted core
+Phase margin, autozero                           61.9       69.1                   deg       extracted core
 Phase margin, output common-mode loop            83.9       85.5                   deg       extracted core
 Phase margin, input common-mode loop             74.2       75.3                   deg       extracted core
 Phase margin, ICMFB amplifier in autozero        63.5       66.3                   deg       extracted core
-Phase margin, cascode booster loops              64.2       64.2                   deg       extracted core
+Phase margin, cascode booster loops              64.3       64.5                   deg       extracted core
 Active power at 200 kS/s                                    0.19                   mW        extracted core
 Power-down current (VDD, VCM and VEX)                       0.0006      0.90       uA        extracted core
 ===============================================  =========  ==========  =========  ========  ====================

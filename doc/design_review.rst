@@ -194,18 +194,20 @@ row names another run.
      - The PMOS source unit is three times its old W/L (48 um by 2 um) in the bias block and at
        every copy of VBP, the cascodes are twice as wide, each side has one sink unit, and VNS
        and VPS were moved so that the four stacked devices share the margin. The smallest
-       VDS - VDS,sat at ±full scale is 51.6 mV for the sources (ff_hot), 45.9 mV for the PMOS
-       cascodes, 60.6 mV for the NMOS cascodes and 48.3 mV for the sinks (ss_hot). The PMOS
+       VDS - VDS,sat at ±full scale is 47.6 mV for the sources (ff_hot), 52.0 mV for the PMOS
+       cascodes, 59.2 mV for the NMOS cascodes and 48.8 mV for the sinks (ss_hot), and at
+       least 33.9 mV in ten mismatch samples at ss_hot. The PMOS
        boosters now make 9.4% of the output noise at ss_hot, and the estimate is 0.294 fF at tt
        and 0.357 fF at its worst corner (ss_hot_high).
      - Project rows headroom_source, headroom_pmos_cascode, headroom_nmos_cascode and
-       headroom_sink (the operating-point bench, at least 30 mV at every corner); project row
+       headroom_sink (the operating-point bench, at least 30 mV at every corner) and their
+       mismatch twins at ss_hot; project row
        noise_target (at most 0.42 fF at every corner); row noise.
    * - The PMOS booster loops, broken at their cascode gates, had 48.6 to 54.6 degrees.
      - serious
      - 390 fF at each PMOS booster output and 200 fF at each NMOS booster output, and a PMOS
-       booster mirror of 4 um by 2 um, whose pole had sat near 10 MHz. The PMOS loops keep 64.2
-       to 68.6 degrees at 4.7 to 6.8 MHz, above the autozero loop's crossover at each corner, and
+       booster mirror of 4 um by 2 um, whose pole had sat near 10 MHz. The PMOS loops keep 64.3
+       to 68.8 degrees at 4.6 to 6.7 MHz, above the autozero loop's crossover at each corner, and
        the NMOS loops 75.6 to 78.1 degrees.
      - Row stability_booster (the stability bench breaks each of the four loops at the gate it
        drives on the extracted core, with the charge-transfer loop closed).

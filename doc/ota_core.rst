@@ -61,27 +61,27 @@ Four devices are stacked between each output and its rail: the PMOS source and c
 =====================  ======  =======  ======  ===========  ======
 Smallest margin (mV)   tt      ss_cold  ss_hot  ss_hot_high  ff_hot
 =====================  ======  =======  ======  ===========  ======
-PMOS sources           74.2    92.0     57.3    71.6         51.6
-PMOS cascodes          264.2   289.6    45.9    184.2        217.9
-NMOS cascodes          240.5   217.3    60.6    169.6        236.2
-NMOS sinks             81.9    79.7     48.3    71.8         68.8
+PMOS sources           70.6    88.6     53.3    67.6         47.6
+PMOS cascodes          269.0   293.8    52.0    189.5        223.8
+NMOS cascodes          239.6   216.6    59.2    168.6        234.9
+NMOS sinks             82.2    79.9     48.8    72.3         69.4
 =====================  ======  =======  ======  ===========  ======
 
-The figures are from ``signoff sim signoff/stelric.toml operating --samples 0`` at the five corners, extracted core. The first cut had -10 to -28 mV at the sources at every corner, because the boosters held the fold node at a VPS drop below their VDS,sat, and the sources then turned the PMOS boosters' input noise into fold-node current (46% of the output noise at ss_hot).
+The figures are from ``signoff sim signoff/stelric.toml operating --samples 0`` at the five corners, extracted core. Ten fixed-seed mismatch samples at ss_hot (``--samples 10``) keep at least 33.9 mV at the sources, 34.6 mV at the PMOS cascodes, 38.9 mV at the NMOS cascodes and 34.6 mV at the sinks, and four project rows hold each at 30 mV in every sample. R3 is 0.5 um shorter than the nominal balance would set, because one sample left a PMOS cascode at 28.5 mV with R3 at 24.5 um (see the note on headroom under mismatch). The first cut had -10 to -28 mV at the sources at every corner, because the boosters held the fold node at a VPS drop below their VDS,sat, and the sources then turned the PMOS boosters' input noise into fold-node current (46% of the output noise at ss_hot).
 
 Samples can be flagged valid from the lowest supply trip, about 1.54 V, where each half of the stack is 40 mV shorter. The same bench at 1.54 V and ff_hot (``--at vdd=1.54``) leaves 34.4 mV at the sources, 13.2 mV at the PMOS cascodes, 53.8 mV at the NMOS cascodes and 53.3 mV at the sinks, and the full-scale benches at that supply convert +250 fF 2.8% low and -250 fF 2.3% low in their first two valid samples. At ss_hot the supply detector holds the front end in power-down at 1.54 V, so no sample is converted there. The whole-front-end ramp judges the samples flagged valid below 1.62 V (see the sign-off configuration's row ramp_cases).
 
 Booster loops
 -------------
 
-Each booster loop is broken at the cascode gate that it drives, on the extracted core with the charge-transfer loop closed. benches/stability.py moves the gates of the cascode fingers of the netlist to a net of their own, and the deck injects Middlebrook's series voltage and shunt current between that net and the booster's output, one run each. Each loop's dominant pole is its booster's output, and the loop must cross between the autozero loop's crossover (4.1 to 6.1 MHz) and the main loop's second pole (above 12 MHz). A capacitor at each booster output sets the crossover, 390 fF on the PMOS boosters and 200 fF on the NMOS boosters. The PMOS booster's mirror pole sat near 10 MHz with the first 4 um by 4 um mirror, so the mirror is 4 um by 2 um, which puts it near 30 MHz. The note on the PMOS booster loops gives the attempts.
+Each booster loop is broken at the cascode gate that it drives, on the extracted core with the charge-transfer loop closed. benches/stability.py moves the gates of the cascode fingers of the netlist to a net of their own, and the deck injects Middlebrook's series voltage and shunt current between that net and the booster's output, one run each. Each loop's dominant pole is its booster's output, and the loop must cross between the autozero loop's crossover (4.1 to 6.0 MHz) and the main loop's second pole (above 12 MHz). A capacitor at each booster output sets the crossover, 390 fF on the PMOS boosters and 200 fF on the NMOS boosters. The PMOS booster's mirror pole sat near 10 MHz with the first 4 um by 4 um mirror, so the mirror is 4 um by 2 um, which puts it near 30 MHz. The note on the PMOS booster loops gives the attempts.
 
 A gain-boosted stage can settle with a slow doublet, a pole-zero pair that the booster loop leaves close together inside the main loop's bandwidth. One full-scale run (+250 fF) at ss_hot and one at ss_cold were read over the long last PH2, with the leakage droop fitted over its last 4 us and removed as the settling figure does. At ss_cold the residual falls from 92 ppm at 1 us to 0.6 ppm at 1.5 us and is below 0.05 ppm from 1.75 us to the sampling edge at 2.58 us. At ss_hot it is 0.03 ppm at 1 us, and then a slow tail of -1.8 to -2.3 ppm from 1.25 to 2 us that has decayed to -1.6 ppm at the sampling edge and -0.15 ppm at 6 us. That tail is 600 times below the 0.1% settling limit (``signoff sim signoff/stelric.toml fullscale_pos --samples 0``, extracted core).
 
 Noise
 -----
 
-At ss_hot the device list of the noise bench's .noise runs (extracted core), taken over the charge-transfer noise and the PH1 noise frozen on the summing nodes, gives the input pair 42.9% of the output noise power, the PMOS sources 21.8%, the sinks 17.7%, the PMOS boosters 9.4%, the switches 5.4%, the PMOS cascodes 1.5% and the NMOS boosters 0.7%. The boosters' share was 46% in the first cut. The estimate of the noise bench is 0.294 fF at tt, 0.247 fF at ss_cold, 0.334 fF at ss_hot, 0.357 fF at ss_hot_high and 0.342 fF at ff_hot (``signoff sim signoff/stelric.toml noise --samples 0``, extracted core).
+At ss_hot the device list of the noise bench's .noise runs (extracted core, with R3 at 24.5 um, before the mismatch rows), taken over the charge-transfer noise and the PH1 noise frozen on the summing nodes, gives the input pair 42.9% of the output noise power, the PMOS sources 21.8%, the sinks 17.7%, the PMOS boosters 9.4%, the switches 5.4%, the PMOS cascodes 1.5% and the NMOS boosters 0.7%. The boosters' share was 46% in the first cut. The estimate of the noise bench is 0.294 fF at tt, 0.246 fF at ss_cold, 0.334 fF at ss_hot, 0.357 fF at ss_hot_high and 0.342 fF at ff_hot (``signoff sim signoff/stelric.toml noise --samples 0``, extracted core).
 
 CMFB
 ----
@@ -130,7 +130,7 @@ The sweep draws 480 log-uniform samples (fixed seed) of six variables: the input
 
 Noise is the specification's main figure and power sits far inside its budget, so the program minimises the input-referred noise per sample at tt under these bounds, each aimed inside by the held-out RMS error of its fit: OTA power at most 0.3 mW at tt, 70 dB at tt and 64 dB at full scale at ss_hot, a PH2 crossover of 1 MHz, 65 degrees in PH1 and PH2, 60 degrees in each booster loop, and 30 mV of saturation margin at the sources and sinks. The fits have held-out RMS errors of 0.1 to 8.2%, except the gain at full scale (21.8%), which falls steeply once the PMOS cascode is squeezed and whose bound is aimed inside by that error.
 
-The program's rounded point (64 input fingers, 4 tail units, 1 sink unit, 6 PMOS cascode fingers, R3 = 30 um, R2 = 24.5 um) meets every bound in the sweep's simulation, with 0.277 fF. The drawn sizes (24, 4, 1, 10, 24.5 um and 26 um) meet them too, with 0.270 fF and twice the gain at full scale, and so does the best swept sample (0.270 fF). The difference is inside the noise fit's 3.2% error. Noise has a minimum inside the range of input fingers (0.2748, 0.2704, 0.2713 and 0.2760 fF at 12, 24, 40 and 64 fingers with the other drawn sizes), which a monomial cannot follow, so the drawn 24 fingers are kept. These figures are from the sweep's decks on the schematic with the lumped wiring loads, and the sign-off benches on the extracted core give the figures of the other sections.
+The program's rounded point (64 input fingers, 4 tail units, 1 sink unit, 6 PMOS cascode fingers, R3 = 30 um, R2 = 24.5 um) meets every bound in the sweep's simulation, with 0.277 fF. The drawn sizes (24, 4, 1, 10, 24.5 um and 26 um) meet them too, with 0.270 fF and twice the gain at full scale, and so does the best swept sample (0.270 fF). The difference is inside the noise fit's 3.2% error. The sweep's drawn point has R3 at 24.5 um; R3 was shortened to 24 um afterwards for the headroom under mismatch, and the sweep was not run again. Noise has a minimum inside the range of input fingers (0.2748, 0.2704, 0.2713 and 0.2760 fF at 12, 24, 40 and 64 fingers with the other drawn sizes), which a monomial cannot follow, so the drawn 24 fingers are kept. These figures are from the sweep's decks on the schematic with the lumped wiring loads, and the sign-off benches on the extracted core give the figures of the other sections.
 
 Loop stability
 --------------
@@ -142,13 +142,13 @@ The figures below come from ``signoff sim signoff/stelric.toml stability --sampl
 ==================  ============================================  =========  ====  =======  ======  ===========  ======
 Figure              Loop                                          Crossover  tt    ss_cold  ss_hot  ss_hot_high  ff_hot
 ==================  ============================================  =========  ====  =======  ======  ===========  ======
-pm_deg              differential, PH2                             1.63 MHz   84.8  83.5     85.0    84.8         85.1
-pm_az_deg           differential, PH1 autozero through S1         6.05 MHz   69.5  62.1     68.1    71.3         70.4
-pm_cm_deg           output common mode with the CMFB, PH2         4.16 MHz   85.5  83.9     85.4    84.9         86.0
+pm_deg              differential, PH2                             1.63 MHz   84.6  83.3     84.9    84.6         84.9
+pm_az_deg           differential, PH1 autozero through S1         6.01 MHz   69.1  61.9     67.7    71.0         70.0
+pm_cm_deg           output common mode with the CMFB, PH2         4.15 MHz   85.5  83.9     85.4    84.9         86.0
 pm_icm_deg          summing-node common mode with the ICMFB, PH2  2.37 MHz   75.3  75.0     74.2    74.6         74.8
 pm_icm_az_deg       ICMFB amplifier in autozero, PH1              2.42 MHz   66.3  63.5     76.5    75.9         63.7
-pm_pgaten_deg       PMOS booster, OUTN side                       6.82 MHz   64.5  64.3     66.1    68.6         66.4
-pm_pgatep_deg       PMOS booster, OUTP side                       6.82 MHz   64.2  64.2     65.7    68.2         66.0
+pm_pgaten_deg       PMOS booster, OUTN side                       6.74 MHz   64.8  64.5     66.4    68.8         66.8
+pm_pgatep_deg       PMOS booster, OUTP side                       6.74 MHz   64.5  64.3     66.0    68.4         66.4
 pm_ngaten_deg       NMOS booster, OUTN side                       7.31 MHz   77.0  78.1     76.7    78.1         76.1
 pm_ngatep_deg       NMOS booster, OUTP side                       7.38 MHz   76.5  77.6     76.1    77.7         75.6
 ==================  ============================================  =========  ====  =======  ======  ===========  ======

@@ -50,11 +50,12 @@ doc/datasheet.rst, gives the full table with minimum, typical and maximum, the t
 | Settling error at the sampling edge | at most 0.1% | 0.00000004% | 0.00002%, ss_hot |
 | Summing-node common-mode shift at the sampling edge, rest capacitance 1.8 to 2.2 pF | within ±1 mV | 0.01 mV | 0.45 mV, ss_hot, 2.2 pF |
 | Input-referred noise per sample (estimate from .noise plus kT/C) | at most 0.5 fF; project target 0.42 fF | 0.29 fF | 0.36 fF, ss_hot_high |
-| VDS - VDS,sat of the sources, PMOS cascodes, NMOS cascodes and sinks at ±full scale | at least 30 mV each | 74, 264, 240, 82 mV | 52 mV ff_hot, 46, 61, 48 mV ss_hot |
-| Phase margin, charge transfer | at least 60° | 84.8° | 83.5°, ss_cold |
-| Phase margin, autozero | at least 60° | 69.5° | 62.1°, ss_cold |
+| VDS - VDS,sat of the sources, PMOS cascodes, NMOS cascodes and sinks at ±full scale | at least 30 mV each | 71, 269, 240, 82 mV | 48 mV ff_hot, 52, 59, 49 mV ss_hot |
+| Same, 10 mismatch samples at ss_hot | at least 30 mV each | | 33.9, 34.6, 38.9, 34.6 mV |
+| Phase margin, charge transfer | at least 60° | 84.6° | 83.3°, ss_cold |
+| Phase margin, autozero | at least 60° | 69.1° | 61.9°, ss_cold |
 | Phase margin, common-mode loop | at least 60° | 85.5° | 83.9°, ss_cold |
-| Phase margin, lowest of the four cascode booster loops | at least 60° | 64.2° | 64.2°, ss_cold |
+| Phase margin, lowest of the four cascode booster loops | at least 60° | 64.5° | 64.3°, ss_cold |
 | Phase margin, input common-mode loop | at least 60° | 75.3° | 74.2°, ss_hot |
 | Phase margin, ICMFB amplifier in autozero | at least 60° | 66.3° | 63.5°, ss_cold |
 | Reference start-up to 1% | at most 5 us | 1.14 us | 1.40 us, ss_hot_high |

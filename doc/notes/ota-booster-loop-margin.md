@@ -15,4 +15,4 @@ The PMOS booster mirror is 4 um by 2 um, which moves its pole to about 30 MHz, a
 | 240 fF, mirror L 2 | 57.0 deg at 8.4 MHz | 55.4 deg at 8.1 MHz |
 | 390 fF, mirror L 2 | 63.9 deg at 6.5 MHz | 62.2 deg at 6.3 MHz |
 
-The capacitor alone would have crossed at 5.5 MHz, under the autozero loop's crossover in that run (5.8 MHz). With the drawn change, and each corner at its own supply, the PMOS loops keep 64.2 to 68.6 degrees at 4.7 to 6.8 MHz, above the autozero loop's 4.1 to 6.1 MHz at each corner, and the NMOS loops 75.6 to 78.1 degrees (`signoff sim signoff/stelric.toml stability`, extracted core, five corners).
+The capacitor alone would have crossed at 5.5 MHz, under the autozero loop's crossover in that run (5.8 MHz). With the drawn change, and each corner at its own supply, the PMOS loops keep 64.3 to 68.8 degrees at 4.6 to 6.7 MHz, above the autozero loop's 4.1 to 6.0 MHz at each corner, and the NMOS loops 75.6 to 78.1 degrees (`signoff sim signoff/stelric.toml stability`, extracted core, five corners).

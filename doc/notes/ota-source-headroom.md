@@ -6,4 +6,4 @@ The PMOS boosters hold each fold node at VPS, so the source's VSD is the drop VD
 
 ## Fix
 
-The PMOS unit is 48 um by 2 um (W/L 24, three times the old) in the bias block and at every copy of VBP (the OTA's sources and booster tails, the ICMFB's first and second stage), which lowers its VDS,sat at the same current. The cascodes are twice as wide for their own VDS,sat at full scale, each side has one sink unit, and R2 and R3 were set so that the four stacked devices share what the swing leaves at ss_hot. Lowering VNS took the ICMFB's mirror out of saturation, which the note on the ICMFB mirror gives. The operating-point bench now holds each group at 30 mV or more, and reads 51.6 mV for the sources (ff_hot), 45.9 mV for the PMOS cascodes, 60.6 mV for the NMOS cascodes and 48.3 mV for the sinks (ss_hot) as the least over the five corners (`signoff sim signoff/stelric.toml operating --samples 0`, extracted core). The PMOS boosters' share of the output noise at ss_hot is now 9.4%.
+The PMOS unit is 48 um by 2 um (W/L 24, three times the old) in the bias block and at every copy of VBP (the OTA's sources and booster tails, the ICMFB's first and second stage), which lowers its VDS,sat at the same current. The cascodes are twice as wide for their own VDS,sat at full scale, each side has one sink unit, and R2 and R3 were set so that the four stacked devices share what the swing leaves at ss_hot. Lowering VNS took the ICMFB's mirror out of saturation, which the note on the ICMFB mirror gives. The operating-point bench now holds each group at 30 mV or more. With R3 at 24.5 um it read 51.6 mV for the sources (ff_hot), 45.9 mV for the PMOS cascodes, 60.6 mV for the NMOS cascodes and 48.3 mV for the sinks (ss_hot) as the least over the five corners (`signoff sim signoff/stelric.toml operating --samples 0`, extracted core). R3 was then shortened for the mismatch samples (see the note on headroom under mismatch). The PMOS boosters' share of the output noise at ss_hot is now 9.4%.
