@@ -162,7 +162,7 @@ The CMC and ICMFB input nets are labelled in the top cell of the drawn core. On 
 Crossings
 ---------
 
-``make crossings`` runs the conversion, full-scale, stability and start-up benches once, outside sign-off, at three crossings that no corner holds: ss, -40 C, 1.62 V with the resistors and capacitors low (ss_cold_low); ff, 125 C, 1.62 V, low (ff_hot_low); and ff, -40 C, 1.98 V, high (ff_cold_high). Each runs with the sensor's rest capacitance at 1.8, 2 and 2.2 pF, on the extracted core. The figures below are from that run of this revision, with the stability bench run again after its supply fix.
+``make crossings`` runs the conversion, full-scale, stability and start-up benches once, outside sign-off, at three crossings that no corner holds: ss, -40 C, 1.62 V with the resistors and capacitors low (ss_cold_low); ff, 125 C, 1.62 V, low (ff_hot_low); and ff, -40 C, 1.98 V, high (ff_cold_high). Each runs with the sensor's rest capacitance at 1.8, 2 and 2.2 pF, on the extracted core. The figures below are from that run, with R3 at 24.5 um (before it was shortened for the mismatch rows), and with the stability bench run again after its supply fix. The crossings were not run again with R3 at 24 um.
 
 ============================================  ===========  ==========  ============
 Figure                                        ss_cold_low  ff_hot_low  ff_cold_high
