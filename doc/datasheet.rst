@@ -79,12 +79,12 @@ Conversion error at ΔC = +250 fF                 -0.68      -0.53       -0.47  
 Conversion error at ΔC = -250 fF                 -0.64      -0.50       -0.45      %         extracted core
 Same, rest capacitance 1.8 or 2.2 pF             -0.68                  -0.43      %         extracted core
 Conversion error, 10 mismatch samples at tt      -0.67                  -0.26      %         extracted core
-Conversion error, 10 mismatch samples, ss_hot    -0.80                  -0.41      %         extracted core
-Settling error at the sampling edge                         0.00000004  0.00002    %         extracted core
+Conversion error, 10 mismatch samples, ss_hot    -0.80                  -0.42      %         extracted core
+Settling error at the sampling edge                         5e-9        0.00002    %         extracted core
 Summing-node common-mode shift                   -0.28      0.01        0.45       mV        extracted core
 Input-referred noise per sample                  0.25       0.29        0.36       fF rms    extracted core
 Offset after CDS, 3σ of 20 samples at tt         -0.82                  0.77       fF        extracted core
-Integral nonlinearity over ±250 fF                          0.0001      0.0027     % FS      model
+Integral nonlinearity over ±250 fF                          0.0001      0.0026     % FS      model
 Model gain against transistors                   -0.005     0.011       0.066      %         model
 OTA DC gain at zero output                       92.4       99.3        99.3       dB        block run
 OTA DC gain at full scale                        92.0       99.1        99.1       dB        block run
@@ -137,7 +137,7 @@ Reference start-up to 1%                               0.95       1.14       1.4
 BRDY after PD falls                                    1.48       1.55       2.33       us      schematic
 Bias lines within 0.1% after PD falls                  1.36       1.55       1.93       us      schematic
 PD falling to the first valid sample, worst phase      16.5       16.7       17.9       us      extracted core
-Error of the first valid sample                                   0.0001     0.0021     %       extracted core
+Error of the first valid sample                                   0.0001     0.0019     %       extracted core
 Supply at which BRDY rises on a 1 ms ramp              1.548      1.565      1.571      V       schematic
 Same, 10 mismatch samples at ff_hot and ss_cold        1.540                 1.587      V       schematic
 =====================================================  =========  =========  =========  ======  ==============

@@ -97,7 +97,7 @@ Corner       gain_match_pct  inl_pct  Error, model, +200 fF  Error, model, -250 
 ===========  ==============  =======  =====================  =====================  ============  ============  ========  =============  =====  =========
 tt           0.011           0.0001   -0.515%                -0.516%                +0.011        -0.014        99.3 dB   99.1 dB        0.062  1.71 MHz
 ss_cold      0.066           0.0001   -0.456%                -0.457%                +0.066        +0.045        97.1 dB   96.9 dB        0.065  1.79 MHz
-ss_hot       0.059           0.0027   -0.607%                -0.614%                +0.059        +0.030        95.1 dB   92.6 dB        0.059  1.71 MHz
+ss_hot       0.059           0.0026   -0.607%                -0.614%                +0.059        +0.030        95.1 dB   92.6 dB        0.059  1.71 MHz
 ss_hot_high  0.006           0.0003   -0.457%                -0.458%                +0.006        -0.012        96.7 dB   96.1 dB        0.068  1.36 MHz
 ff_hot       -0.005          0.0004   -0.616%                -0.617%                -0.005        -0.038        92.4 dB   92.0 dB        0.058  1.59 MHz
 ===========  ==============  =======  =====================  =====================  ============  ============  ========  =============  =====  =========

@@ -201,7 +201,7 @@ Area                                               79,321 um\ :sup:`2` (271.4 um
 Extracted wiring capacitance                       3,327 fF
 INP or INN to OUTP or OUTN                         0 fF
 CMC to OUTP, to OUTN                               6.26 fF, 6.48 fF
-stability_core (pm_deg, five corners)              83.5 to 85.1 deg
+stability_core (pm_deg, five corners)              83.3 to 84.9 deg
 ================================================  ===========================
 
 Magic also extracts the metal4 over metal3 of each MIM as wiring capacitance, about 10% of the capacitor (132 fF on CA, 46 fF on CS). The core's own stability bench, benches/core_stability.sp, holds the extracted core in the charge-transfer configuration with its feedback network and loads, and includes the bias block's schematic for the bias lines, because the bias block is not drawn. tests/faults/layout_pair_pins.patch is a deliberate slip of the layout script, in which the drain of one unit of every interleaved pair is wired to its partner's drain, and LVS fails on it.
@@ -209,4 +209,4 @@ Magic also extracts the metal4 over metal3 of each MIM as wiring capacitance, ab
 Figures at tt
 -------------
 
-The whole ``signoff run signoff/stelric.toml`` gives, with the extracted core at tt, a conversion error of -0.53% at dC = +200 fF and at +250 fF, a settling error of 0.00000004%, a summing-node common-mode shift of 0.01 mV at the sampling edge, an input-referred noise of 0.29 fF and an active power of 0.19 mW for the whole front end. Under its ten mismatch samples at tt the conversion error lies between -0.67% and -0.26%, and under ten samples at ss_hot between -0.80% and -0.41%.
+The whole ``signoff run signoff/stelric.toml`` gives, with the extracted core at tt, a conversion error of -0.53% at dC = +200 fF and at +250 fF, a settling error of 0.000000005%, a summing-node common-mode shift of 0.01 mV at the sampling edge, an input-referred noise of 0.29 fF and an active power of 0.19 mW for the whole front end. Under its ten mismatch samples at tt the conversion error lies between -0.67% and -0.26%, and under ten samples at ss_hot between -0.80% and -0.42%.

@@ -46,8 +46,8 @@ doc/datasheet.rst, gives the full table with minimum, typical and maximum, the t
 | Conversion error at dC = +250 and -250 fF (full scale) | within ±3% | -0.53%, -0.50% | -0.68%, ss_hot |
 | Conversion error with the sensor's rest capacitance at 2.2 pF (ss_hot) and 1.8 pF (ss_hot_high, ss_cold), +200 and -250 fF | within ±3% | | -0.68%, ss_hot, 2.2 pF |
 | Conversion error under mismatch, 10 samples at tt | within ±3% | -0.26 to -0.67% | |
-| Conversion error under mismatch, 10 samples at ss_hot, +200 and +250 fF | within ±3% | | -0.41 to -0.80% |
-| Settling error at the sampling edge | at most 0.1% | 0.00000004% | 0.00002%, ss_hot |
+| Conversion error under mismatch, 10 samples at ss_hot, +200 and +250 fF | within ±3% | | -0.42 to -0.80% |
+| Settling error at the sampling edge | at most 0.1% | 0.000000005% | 0.00002%, ss_hot |
 | Summing-node common-mode shift at the sampling edge, rest capacitance 1.8 to 2.2 pF | within ±1 mV | 0.01 mV | 0.45 mV, ss_hot, 2.2 pF |
 | Input-referred noise per sample (estimate from .noise plus kT/C) | at most 0.5 fF; project target 0.42 fF | 0.29 fF | 0.36 fF, ss_hot_high |
 | VDS - VDS,sat of the sources, PMOS cascodes, NMOS cascodes and sinks at ±full scale | at least 30 mV each | 71, 269, 240, 82 mV | 48 mV ff_hot, 52, 59, 49 mV ss_hot |
@@ -60,7 +60,7 @@ doc/datasheet.rst, gives the full table with minimum, typical and maximum, the t
 | Phase margin, ICMFB amplifier in autozero | at least 60° | 66.3° | 63.5°, ss_cold |
 | Reference start-up to 1% | at most 5 us | 1.14 us | 1.40 us, ss_hot_high |
 | Wake-up, PD falling to the first valid sample, worst phase | at most 20 us | 16.7 us | 17.9 us, ss_hot_high |
-| Error of the first valid sample | at most 0.1% | 0.0001% | 0.0021%, ss_cold |
+| Error of the first valid sample | at most 0.1% | 0.0001% | 0.0019%, ss_cold |
 | Samples flagged valid that are wrong (supply ramp of the bias block, PD entry at a sampling edge, wakes at the worst phases) | 0 | 0 | 0, every corner |
 | Samples flagged valid that are wrong, whole front end, supply ramp 1.35 to 1.62 V, ±250 fF, 10 samples each at ff_hot | 0 | | 1 to 6 in each run, **missed** |
 | Supply at which BRDY rises on a 1 ms ramp, 10 samples at ff_hot and ss_cold | 1.5 to 1.6 V | 1.565 V | 1.540 to 1.587 V |
@@ -71,12 +71,12 @@ doc/datasheet.rst, gives the full table with minimum, typical and maximum, the t
 | Bias lines settled to 0.1%, time left of the 5 us after BRDY | at least 0 | 5.0 us | 5.0 us, tt |
 | Model gain against the transistors' at the same corner | within ±2% | 0.01% | 0.07%, ss_cold |
 | Model error less the transistors', +200 and -250 fF | within ±0.1 points | -0.01 | +0.07, ss_cold |
-| INL over ±250 fF on the model (stretch, and a project row) | at most 0.1% FS | 0.0001% | 0.0027%, ss_hot |
+| INL over ±250 fF on the model (stretch, and a project row) | at most 0.1% FS | 0.0001% | 0.0026%, ss_hot |
 | Sequencer bench failures, and unknown outputs after reset in Icarus | 0 | 0 and 0 | |
 | Sequencer through the stock flow: violations, worst setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 0.258 ns, 0.155 ns | |
 
 The drawn core alone (`signoff run signoff/ota_core.toml`) passes DRC, LVS and its stability row on the
-extracted core, 83.5 to 85.1° at the five corners, in an area of 79,321 um^2.
+extracted core, 83.3 to 84.9° at the five corners, in an area of 79,321 um^2.
 
 The whole-front-end supply ramp misses its row. Its measurement judges each sample flagged valid
 against the settled conversion at the supply where it was taken, and 3 to 6 samples a run are wrong
