@@ -29,14 +29,14 @@ with Cf = 0.5 pF at the typical corner. A reference capacitor of the sensor's re
                        +--[Cf]--S2--+      PH1 PH1E PH2 --> switch drivers
                             S3 to VCM       PD, BRDY, PH1 --> sequencer --> HOLD, VALID
 
-The OTA is a folded cascode with gain-boosted cascodes, a switched-capacitor common-mode feedback on its outputs and an input common-mode feedback (ICMFB) that holds the summing-node common mode in PH2 at its PH1E value. A beta-multiplier reference with start-up biases every block and raises BRDY once its current and the supply are high enough. The sequencer holds the switches in the PH1 state until two PH1 edges after BRDY, and then raises VALID.
+The OTA is a folded cascode with gain-boosted cascodes, a switched-capacitor common-mode feedback on its outputs and an input common-mode feedback (ICMFB) that holds the summing-node common mode in PH2 at its PH1E value. The ICMFB holds that value against VCP, a bias line referred to VDD, so the summing-node common mode follows VDD during PH2, and a change of the supply during PH2 changes that period's sample in proportion to ΔC. A beta-multiplier reference with start-up biases every block and raises BRDY once its current and the supply are high enough. The sequencer holds the switches in the PH1 state until two PH1 edges after BRDY, and then raises VALID.
 
 Ports
 -----
 
-==========  =========  ===============  =====================================================================
+==========  =========  ===============  ===========================================================================
 Port        Direction  Level            Function
-==========  =========  ===============  =====================================================================
+==========  =========  ===============  ===========================================================================
 VDD, VSS    supply     1.62 to 1.98 V   one supply for the analog blocks and the logic
 PD          in         CMOS             power-down, high is off, resets the sequencer
 PH1         in         CMOS             autozero phase, also clocks the sequencer
@@ -46,9 +46,14 @@ VEX         in         0.8 V            excitation reference
 VCM         in         VDD / 2          output common-mode reference
 INP, INN    analog     near VCM         summing nodes, to the sensor's sense electrodes
 EXC         out        VSS to VEX       drive of the sensor's common electrode
-OUTP, OUTN  out        mean ± 0.46 V    differential output, valid at the falling edge of PH2, mean VDD / 2 - 45 mV to VDD / 2 + 6 mV
-VALID       out        CMOS             high in every period whose sample is valid
-==========  =========  ===============  =====================================================================
+OUTP, OUTN  out        mean ± 0.46 V    differential output, valid until PH2 falls at the pin and moving within a few
+                                        ns after it, so the host samples it no later than that edge (see Timing),
+                                        mean VDD / 2 - 45 mV to VDD / 2 + 4 mV at ΔC = +250 fF and VDD / 2 - 58 mV
+                                        to VDD / 2 - 17 mV at ΔC = -250 fF
+VALID       out        CMOS             high in every period whose sample is valid, once the supply has settled
+==========  =========  ===============  ===========================================================================
+
+The output mean, (OUTP + OUTN) / 2 at the sampling edge, is lowest at ss_cold and highest at ff_hot for either sign of ΔC. It was read from the waveforms of the full-scale benches of the sign-off run named under Electrical characteristics, at the sample that their conversion figures measure, on the extracted core. The run prints no figure for it.
 
 Operating conditions
 --------------------
@@ -57,6 +62,7 @@ Operating conditions
 Condition                          Value
 =================================  =====================================================
 Supply                             1.62 to 1.98 V
+Power-up                           PD held high until the supply has settled within 1.62 to 1.98 V
 Temperature                        -40 to 125 C
 Sample rate                        200 kS/s (5 us period)
 Sensor                             rest capacitance 1.8 to 2.2 pF a side (2 pF nominal), ΔC within ±250 fF
@@ -123,7 +129,9 @@ PH1E     0.00       2.15
 PH2      2.30       4.90
 =======  =========  =========
 
-PH2 is the charge-transfer window of 2.6 us, about 22 time constants of the PH2 loop at ss_hot_high, the slowest corner (1.36 MHz in the model bench), and more at the others. The output is sampled at the falling edge of PH2.
+PH2 is the charge-transfer window of 2.6 us, about 22 time constants of the PH2 loop at ss_hot_high, the slowest corner (1.36 MHz in the model bench), and more at the others.
+
+The output is valid until PH2 falls at the pin. S2 opens with PH2, so the OTA leaves its feedback and the output moves within a few ns after that edge. The host's sampling instant must therefore come no later than the falling edge of PH2 at the pin. A sampler that opens a few ns after it, such as one driven from the same clock through buffers of its own, reads an output that has already moved. No bench of the sign-off reads the output after the sampling edge, so no hold figure is given.
 
 Wake-up
 -------
@@ -148,7 +156,9 @@ The wake-up limit is 20 us. The worst phase puts BRDY just after a PH1 edge, so 
 
 The first wake of the wake-up bench at tt in the same run: PD, BRDY, VALID, PH1 and the differential output at ΔC = +200 fF. The output stays at zero while HOLD is high, and the first transfer after VALID rises is already settled.
 
-With PD held low while the supply ramps, BRDY stays low until the supply detector trips, so no sample is flagged valid while the reference is still starting. On the 1 ms ramp VALID first rises at 1.553 to 1.594 V (ten mismatch samples each at ff_hot and ss_cold). Below 1.62 V the conversion is lower than at 1.62 V, by up to 1.07% at ff_hot in the whole-front-end ramp from 1.35 to 1.62 V, and within -2.88% of 2 ΔC VEX / Cf. In each of that ramp's 20 runs at ff_hot, 1 to 6 samples flagged valid are more than 0.1% off the settled conversion at their own supply: those taken in the period of a supply step, and at -250 fF the first valid sample. That row of the sign-off is not met (``signoff sim signoff/stelric.toml frontramp --corner ff_hot --samples 10``, extracted core).
+With PD low while the supply ramps, BRDY stays low until the supply detector trips, so no sample is flagged valid while the reference is still starting. The detector trips below 1.62 V, though, and on the 1 ms ramp of the bias block and the sequencer VALID first rises at 1.553 to 1.594 V (ten mismatch samples each at ff_hot and ss_cold). From then on the samples taken while the supply still rises are flagged valid and are wrong, by several percent on a ramp of 100 us, because the summing-node common mode follows VDD during PH2 (see Function), so PD must stay high until the supply has settled (see Operating conditions). No bench of the sign-off moves the supply during PH2, so no figure is given for a continuous ramp.
+
+The whole-front-end ramp of the sign-off is a stepped ramp from 1.35 to 1.62 V with PD low, and each of its 13.5 mV steps is taken in PH1, so its figures hold for that stepped ramp alone. Below 1.62 V its conversion is lower than at 1.62 V, by up to 1.07% at ff_hot, and within -2.88% of 2 ΔC VEX / Cf. In each of its 20 runs at ff_hot, 1 to 6 samples flagged valid are more than 0.1% off the settled conversion at their own supply, namely those taken in the period of a supply step and, at -250 fF, the first valid sample. That row of the sign-off is not met (``signoff sim signoff/stelric.toml frontramp --corner ff_hot --samples 10``, extracted core).
 
 Power-down
 ----------

@@ -278,3 +278,8 @@ row names another run.
        lie within -2.88% of 2 ΔC Vex / Cf, inside ±3%, but they fail ramp_cases on settling
        (finding above).
      - Project row ramp_cases.
+   * - With PD low through a 100 us ramp, samples flagged valid are several percent off, as the
+       summing-node common mode follows VDD in PH2.
+     - serious
+     - Datasheet requires PD high until the supply settles.
+     - None, since frontramp steps only in PH1.

@@ -51,7 +51,7 @@ MQD, MQM       pfet_01v8_lvt       4 / 2, 1                   PMOS booster mirro
 CQ1, CQ2       cap_mim_m3_1        14 x 14                    PMOS booster output, about 390 fF
 =============  ==================  =========================  ====================================
 
-The switched-capacitor CMFB sets the output mean at VCM + (CMC - VBN), so the mean is off by the CMC offset that the sinks need to balance the sources. In the full-scale runs below (``signoff sim signoff/stelric.toml fullscale_pos --samples 0``, extracted core) the output mean at the sampling edge sits 45 mV below VDD / 2 at ss_cold, 17 mV below at tt, 10 mV below at ss_hot_high, within 1 mV at ss_hot and 6 mV above at ff_hot. Each output then swings ±0.46 V about its mean into the next stage's load at every corner.
+The switched-capacitor CMFB sets the output mean at VCM + (CMC - VBN), so the mean is off by the CMC offset that the sinks need to balance the sources. In the positive full-scale runs (+250 fF) of the whole ``signoff run signoff/stelric.toml``, on the extracted core, the output mean at the sampling edge sits 45 mV below VDD / 2 at ss_cold, 18 mV below at tt, 12 mV below at ss_hot_high, within 1 mV at ss_hot and 4 mV above at ff_hot. At -250 fF it sits lower at every corner. Each output then swings ±0.46 V about its mean into the next stage's load at every corner.
 
 Headroom
 --------

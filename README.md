@@ -62,7 +62,7 @@ doc/datasheet.rst, gives the full table with minimum, typical and maximum, the t
 | Wake-up, PD falling to the first valid sample, worst phase | at most 20 us | 16.7 us | 17.9 us, ss_hot_high |
 | Error of the first valid sample | at most 0.1% | 0.0001% | 0.0019%, ss_cold |
 | Samples flagged valid that are wrong (supply ramp of the bias block, PD entry at a sampling edge, wakes at the worst phases) | 0 | 0 | 0, every corner |
-| Samples flagged valid that are wrong, whole front end, supply ramp 1.35 to 1.62 V, ±250 fF, 10 samples each at ff_hot | 0 | | 1 to 6 in each run, **missed** |
+| Samples flagged valid that are wrong, whole front end, stepped supply ramp 1.35 to 1.62 V with PD low and every step in PH1, ±250 fF, 10 samples each at ff_hot | 0 | | 1 to 6 in each run, **missed** |
 | Supply at which BRDY rises on a 1 ms ramp, 10 samples at ff_hot and ss_cold | 1.5 to 1.6 V | 1.565 V | 1.540 to 1.587 V |
 | Supply at which VALID first rises on the same ramp | 1.5 to 1.62 V | 1.578 V | 1.553 to 1.594 V |
 | Power-down current (VDD, VCM and VEX) | at most 2 uA | 0.0006 uA | 0.90 uA, ff_hot |
@@ -78,13 +78,19 @@ doc/datasheet.rst, gives the full table with minimum, typical and maximum, the t
 The drawn core alone (`signoff run signoff/ota_core.toml`) passes DRC, LVS and its stability row on the
 extracted core, 83.3 to 84.9° at the five corners, in an area of 79,321 um^2.
 
-The whole-front-end supply ramp misses its row. Its measurement judges each sample flagged valid
-against the settled conversion at the supply where it was taken, and 3 to 6 samples a run are wrong
-at +250 fF and 1 to 2 at -250 fF. The row stands in
-signoff/pending with its figure, beside the figures that the crossings outside the corners miss and the
-compact redraw of the core, which is not built. The five planted faults (no_startup, vns_resistor,
-model_gain_sign and sequencer_one_count in the whole front end, layout_pair_pins in the drawn core) are
-each caught.
+PD must stay high at power-up until the supply has settled within 1.62 to 1.98 V. With PD low through
+a supply ramp, the supply detector lets the sequencer flag samples valid below 1.62 V, and the samples
+taken while the supply still rises are wrong, by several percent on a ramp of 100 us, because the
+summing-node common mode follows VDD during PH2. No bench of the sign-off moves the supply during PH2,
+so no figure is given for a continuous ramp.
+
+The whole-front-end supply ramp of the sign-off is a stepped ramp whose steps are all taken in PH1, and
+it misses its row. Its measurement judges each sample flagged valid against the settled conversion at
+the supply where it was taken, and 3 to 6 samples a run are wrong at +250 fF and 1 to 2 at -250 fF. The
+row stands in signoff/pending with its figure, beside the figures that the crossings outside the corners
+miss and the compact redraw of the core, which is not built. The five planted faults (no_startup,
+vns_resistor, model_gain_sign and sequencer_one_count in the whole front end, layout_pair_pins in the
+drawn core) are each caught.
 
 ## Getting started
 
